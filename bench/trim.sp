@@ -1,0 +1,54 @@
+Argrim comparator trim range
+.include ../netlist/argrim_afe.spice
+
+.param vdd=1.8 code=16 cal_level=0
+
+* Supply, bias current and references
+* VTH and VBL are equal here, so that the cal select adds only the half unit.
+vdd vdd 0 {vdd}
+iib 0 ib 1u
+rib ib 0 10meg
+vrefs refs 0 0.8
+rth refs vth 10k
+rbl refs vbl 10k
+vin ins 0 0.8
+rin ins in 10k
+
+* Controls through 50 ohm
+vcal cals 0 {cal_level}
+rcal cals cal 50
+vt0 t0s 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+rt0 t0s t0 50
+vt1 t1s 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+rt1 t1s t1 50
+vt2 t2s 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+rt2 t2s t2 50
+vt3 t3s 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+rt3 t3s t3 50
+vt4 t4s 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+rt4 t4s t4 50
+
+* Comparator and its load
+xcmp vdd 0 in vth vbl cal t0 t1 t2 t3 t4 out ib comparator
+xload out 0 0 vdd vdd out_b sky130_fd_sc_hd__inv_1
+cload out_b 0 20f
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+let code = 0
+while code < 32
+  alterparam code = $&code
+  reset
+  dc vin 0.65 0.95 0.2m
+  wrdata trip{$&code}.dat v(out)
+  let code = code + 1
+end
+alterparam code = 16
+alterparam cal_level = {vdd}
+reset
+dc vin 0.65 0.95 0.2m
+wrdata trip_cal.dat v(out)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements on the vectors that the Argrim benches write."""

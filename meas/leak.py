@@ -1,0 +1,41 @@
+"""CSA shift and gain change with leakage, and the CSA decay time"""
+
+import numpy as np
+
+from .pulse import baseline, gain_mv_fc, pulse
+from .waves import MeasureError, column, main, read_table
+
+START = 5e-6
+LEVELS = {0: "leak0.dat", 3: "leak3.dat", 10: "leak10.dat"}
+
+
+def decay_time(t, v, start, base):
+    """Time constant of the CSA's return, from a straight-line fit of log(v - base) 2 to 12 us after the pulse."""
+    inside = (t >= start + 2e-6) & (t <= start + 12e-6)
+    excess = v[inside] - base
+    if inside.sum() < 5 or np.any(excess <= 0):
+        raise MeasureError("the CSA output does not decay towards its baseline after the pulse")
+    slope = np.polyfit(t[inside], np.log(excess), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the CSA output grows after the pulse")
+    return -1 / slope
+
+
+def measure(folder):
+    figures, gains, levels = {}, {}, {}
+    for nanoamps, name in LEVELS.items():
+        path = folder / name
+        table = read_table(path)
+        t, vcsa, vsh = (column(table, vector, path) for vector in ("time", "v(xafe.vcsa)", "v(xafe.vsh)"))
+        levels[nanoamps] = baseline(t, vcsa, START - 1e-6, START)
+        gains[nanoamps] = gain_mv_fc(pulse(t, vsh, START, START + 10e-6)[1], 10.0)
+        figures[f"vcsa_{nanoamps}na_v"] = levels[nanoamps]
+        figures[f"gain_{nanoamps}na_mv_fc"] = gains[nanoamps]
+        figures[f"tau_f_{nanoamps}na_us"] = 1e6 * decay_time(t, vcsa, START, levels[nanoamps])
+    figures["shift_mv"] = 1e3 * abs(levels[10] - levels[0])
+    figures["gain_change_pct"] = 100 * abs(gains[10] - gains[0]) / abs(gains[0])
+    return figures
+
+
+if __name__ == "__main__":
+    main(measure)

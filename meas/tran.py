@@ -1,0 +1,29 @@
+"""Charge gain and peaking time at 1, 10 and 30 fC"""
+
+from .pulse import baseline, gain_mv_fc, pulse
+from .waves import column, main, read_table
+
+EVENTS = {1: 5e-6, 10: 25e-6, 30: 45e-6}
+
+
+def measure(folder):
+    path = folder / "tran.dat"
+    table = read_table(path)
+    t = column(table, "time", path)
+    vcsa, vhp, vsh = (column(table, name, path) for name in ("v(xafe.vcsa)", "v(xafe.vhp)", "v(xafe.vsh)"))
+    figures = {"vcsa_dc_v": baseline(t, vcsa, 4e-6, 5e-6), "vsh_baseline_mv": 1e3 * (baseline(t, vsh, 4e-6, 5e-6) - 0.8)}
+
+    # Measure each event
+    for charge, start in EVENTS.items():
+        _, height, when = pulse(t, vsh, start, start + 10e-6)
+        figures[f"gain_{charge}fc_mv_fc"] = gain_mv_fc(height, charge)
+        figures[f"tpeak_{charge}fc_us"] = 1e6 * when
+        _, swing, _ = pulse(t, vhp, start, start + 10e-6)
+        figures[f"vhp_swing_{charge}fc_mv"] = 1e3 * swing
+    figures["gain_mv_fc"] = figures["gain_10fc_mv_fc"]
+    figures["tpeak_us"] = figures["tpeak_10fc_us"]
+    return figures
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,204 @@
+"""Bench measurements on synthetic runs with known answers"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import calib, channel, leak, pkd_lin, power, stab, startup, tran, trim
+from meas.waves import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+TAU = 0.5e-6
+
+
+def shaped(t, events, base=0.8):
+    """Baseline plus CR-RC pulses {start: height}."""
+    v = np.full_like(t, base)
+    for start, height in events.items():
+        x = np.clip((t - start) / TAU, 0, None)
+        v += height * x * np.exp(1 - x)
+    return v
+
+
+def steps(t, events, base):
+    v = np.full_like(t, base)
+    for start, height in events.items():
+        v += np.where(t >= start, height, 0.0)
+    return v
+
+
+def test_tran_gain_and_peaking(table_writer, tmp_path):
+    t = np.arange(0, 65e-6, 5e-9)
+    vsh = shaped(t, {5e-6: 0.01465, 25e-6: 0.1465, 45e-6: 0.4395})
+    vhp = 1.1 - (shaped(t, {5e-6: 0.015, 25e-6: 0.15, 45e-6: 0.45}) - 0.8)
+    table_writer("tran.dat", {"time": t, "v(xafe.vcsa)": np.full_like(t, 0.65), "v(xafe.vhp)": vhp, "v(xafe.vsh)": vsh})
+    figures = tran.measure(tmp_path)
+    assert figures["gain_mv_fc"] == pytest.approx(14.65, rel=1e-3)
+    assert figures["tpeak_us"] == pytest.approx(0.5, rel=1e-2)
+    assert figures["vhp_swing_30fc_mv"] == pytest.approx(-450, rel=1e-3)
+    assert figures["gain_1fc_mv_fc"] == pytest.approx(14.65, rel=1e-3)
+
+
+def test_leak_shift_gain_change_and_decay(table_writer, tmp_path):
+    t = np.arange(0, 30e-6, 5e-9)
+    for nanoamps, level, height, tau in ((0, 0.65, 0.1465, 5e-6), (3, 0.68, 0.146, 5.2e-6), (10, 0.75, 0.1430, 5.5e-6)):
+        vcsa = level + np.where(t > 5e-6, 0.1 * np.exp(-(t - 5e-6) / tau), 0.0)
+        table_writer(f"leak{nanoamps}.dat", {"time": t, "v(xafe.vcsa)": vcsa, "v(xafe.vsh)": shaped(t, {5e-6: height})})
+    figures = leak.measure(tmp_path)
+    assert figures["shift_mv"] == pytest.approx(100, rel=1e-3)
+    assert figures["gain_change_pct"] == pytest.approx(100 * 0.0035 / 0.1465, rel=1e-2)
+    assert figures["tau_f_0na_us"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["tau_f_10na_us"] == pytest.approx(5.5, rel=1e-3)
+
+
+def test_leak_fails_without_a_level(table_writer, tmp_path):
+    t = np.arange(0, 30e-6, 5e-9)
+    table_writer("leak0.dat", {"time": t, "v(xafe.vcsa)": np.full_like(t, 0.65), "v(xafe.vsh)": shaped(t, {5e-6: 0.1})})
+    with pytest.raises(MeasureError):
+        leak.measure(tmp_path)
+
+
+def test_startup_reports_the_last_signal(table_writer, tmp_path):
+    t = np.linspace(0, 100e-6, 10001)
+    current = -70e-6 * (1 - np.exp(-t / 3e-6))
+    vcsa = 0.65 - 0.1 * np.exp(-t / 6e-6)
+    vsh = 0.8 - 0.1 * np.exp(-t / 2e-6)
+    table_writer("startup.dat", {"time": t, "v(xafe.vcsa)": vcsa, "v(xafe.vsh)": vsh, "i(vdd)": current})
+    figures = startup.measure(tmp_path)
+    assert figures["t_settle_us"] == pytest.approx(6 * np.log(20), rel=0.01)
+    assert figures["settle_supply_current_us"] == pytest.approx(3 * np.log(20), rel=0.01)
+
+
+def test_pkd_linearity(table_writer, tmp_path):
+    t = np.arange(0, 120e-6, 5e-9)
+    starts = pkd_lin.EVENTS
+    vsh = shaped(t, {start: 0.01465 * charge for charge, start in starts.items()})
+    held = 0.8 + sum(np.where((t >= start + TAU) & (t < start + 16e-6), 0.01465 * charge, 0.0) for charge, start in starts.items())
+    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": vsh, "v(xafe.vhp)": np.full_like(t, 1.1), "v(pkd_out)": held})
+    figures = pkd_lin.measure(tmp_path)
+    assert figures["nl_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["held_10fc_mv"] == pytest.approx(146.5, rel=1e-6)
+
+
+def trip_tables(table_writer, lsb=3.9e-3, centre=0.8, dnl_at=None):
+    vin = np.arange(0.65, 0.95, 0.2e-3)
+    for code in range(32):
+        trip = centre + (code - 16) * lsb + (0.5 * lsb if dnl_at is not None and code >= dnl_at else 0.0)
+        table_writer(f"trip{code}.dat", {"v-sweep": vin, "v(out)": 0.9 + 0.9 * np.tanh((vin - trip) / 0.4e-3)})
+    table_writer("trip_cal.dat", {"v-sweep": vin, "v(out)": 0.9 + 0.9 * np.tanh((vin - centre - 0.5 * lsb) / 0.4e-3)})
+
+
+def test_trim_range_and_dnl(table_writer, tmp_path):
+    trip_tables(table_writer)
+    figures = trim.measure(tmp_path)
+    assert figures["range_mv"] == pytest.approx(15 * 3.9, abs=0.05)
+    assert figures["lsb_mv"] == pytest.approx(3.9, abs=0.01)
+    assert figures["dnl_lsb"] == pytest.approx(0, abs=0.02)
+    assert figures["half_unit_lsb"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_trim_dnl_step(table_writer, tmp_path):
+    trip_tables(table_writer, dnl_at=16)
+    assert trim.measure(tmp_path)["dnl_lsb"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_stab_margins(table_writer, tmp_path):
+    frequency = np.logspace(2, 9, 701)
+    a, zi = 1000.0, 1e4
+    for loop, second in (("csa", 1e6), ("shaper", 3e6), ("pkd", 0.3e6)):
+        s = 2j * np.pi * frequency
+        zo = 1e3 * (1 + s / (2 * np.pi * second))
+        gain = a / (1 + s / (2 * np.pi * 1e3))
+        scale = 1 / ((zi + zo) * (1 + gain * zi / (zi + zo)))
+        table_writer(f"stab_{loop}_v.dat", {"frequency": frequency, f"v({loop}_load)": (zi * scale).astype(complex)})
+        table_writer(f"stab_{loop}_i.dat", {"frequency": frequency, f"i(vprobe_{loop})": (-(zo * scale - 1)).astype(complex)})
+    figures = stab.measure(tmp_path)
+    assert figures["pm_pkd_deg"] < figures["pm_csa_deg"] < figures["pm_shaper_deg"]
+    assert 0 < figures["pm_pkd_deg"] < 90
+
+
+def channel_run(t, hit_times, held_scale=1.0, reset_error=0.0, done_at=80e-6):
+    vdd = np.full_like(t, 1.8)
+    hit = np.zeros_like(t)
+    for start in hit_times:
+        hit[(t >= start) & (t < start + 0.3e-6)] = 1.8
+    vsh = shaped(t, {100e-6: 0.01465, 120e-6: 0.1465, 140e-6: 0.1465})
+    held = np.full_like(t, 0.8)
+    for start, height in ((100e-6, 0.01465), (120e-6, 0.1465), (140e-6, 0.1465)):
+        on = (t >= start + TAU) & (t < start + 15e-6)
+        held[on] = 0.8 + held_scale * height
+    held[(t >= 150e-6)] = 0.8 + reset_error
+    done = np.where(t >= done_at, 1.8, 0.0)
+    return {"time": t, "v(vdd)": vdd, "v(hit)": hit, "v(cal_done)": done, "v(pkd_out)": held, "v(xchan.xafe.vsh)": vsh}
+
+
+def test_channel_passes_a_good_run(table_writer, tmp_path):
+    t = np.arange(0, 160e-6, 5e-9)
+    table_writer("channel.dat", channel_run(t, [120.4e-6, 140.4e-6]))
+    figures = channel.measure(tmp_path)
+    assert figures["ok"] == 1
+    assert figures["t_cal_us"] == pytest.approx(20, abs=0.01)
+
+
+@pytest.mark.parametrize("change", [
+    {"hit_times": [100.4e-6, 120.4e-6, 140.4e-6]},
+    {"hit_times": [120.4e-6, 121.0e-6, 140.4e-6]},
+    {"hit_times": [120.4e-6]},
+    {"hit_times": [120.4e-6, 140.4e-6], "held_scale": 0.9},
+    {"hit_times": [120.4e-6, 140.4e-6], "reset_error": 8e-3},
+    {"hit_times": [120.4e-6, 140.4e-6], "done_at": 161e-6},
+])
+def test_channel_fails_each_bad_run(table_writer, tmp_path, change):
+    t = np.arange(0, 160e-6, 5e-9)
+    hit_times = change.pop("hit_times")
+    table_writer("channel.dat", channel_run(t, hit_times, **change))
+    try:
+        assert channel.measure(tmp_path)["ok"] == 0
+    except MeasureError:
+        pass
+
+
+def test_calib_offsets(table_writer, tmp_path):
+    t = np.arange(0, 140e-6, 5e-9)
+    vbl = np.full_like(t, 0.8)
+    # Trip 30 mV above VBL before and 1.0 mV above after, gain 14.65 mV/fC
+    vth = np.interp(t, [0, 20e-6, 56e-6, 85e-6, 105e-6, 125e-6, 140e-6], [0.9, 0.9, 0.7, 0.82, 0.78, 0.82, 0.845])
+    vsh = shaped(t, {130e-6: 0.1465})
+    before = (t < 60e-6) & (vth < 0.83)
+    after = (t > 85e-6) & (t < 125e-6) & (vth < 0.801)
+    hit = np.where(before | after | (vsh > vth), 1.8, 0.0)
+    done = np.where(t >= 79e-6, 1.8, 0.0)
+    table_writer("calib.dat", {"time": t, "v(vdd)": np.full_like(t, 1.8), "v(hit)": hit, "v(cal_done)": done,
+                               "v(vth)": vth, "v(vbl)": vbl, "v(xchan.xafe.vsh)": vsh})
+    figures = calib.measure(tmp_path)
+    assert figures["gain_mv_fc"] == pytest.approx(14.65, rel=1e-3)
+    assert figures["offset_pre_fc"] == pytest.approx(30 / 14.65, rel=2e-3)
+    assert figures["offset_fc"] == pytest.approx(1.0 / 14.65, rel=1e-2)
+    assert figures["t_cal_us"] == pytest.approx(19, abs=0.01)
+
+
+def test_power_average(table_writer, tmp_path):
+    t = np.arange(0, 100e-6, 10e-9)
+    table_writer("power.dat", {"time": t, "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -71e-6),
+                               "v(cal_done)": np.where(t > 80e-6, 1.8, 0.0)})
+    figures = power.measure(tmp_path)
+    assert figures["p_uw"] == pytest.approx(127.8, rel=1e-6)
+
+
+def test_power_refuses_an_uncalibrated_window(table_writer, tmp_path):
+    t = np.arange(0, 100e-6, 10e-9)
+    table_writer("power.dat", {"time": t, "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -71e-6),
+                               "v(cal_done)": np.where(t > 95e-6, 1.8, 0.0)})
+    with pytest.raises(MeasureError):
+        power.measure(tmp_path)
+
+
+@pytest.mark.parametrize("module", ["tran", "noise_bench", "leak", "calib", "channel", "trim", "power", "stab", "startup", "pkd_lin"])
+def test_missing_run_fails_with_message(tmp_path, module):
+    done = subprocess.run([sys.executable, "-m", f"meas.{module}", str(tmp_path)], cwd=ROOT, capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0
+    assert done.stdout.startswith("Error:")

@@ -1,0 +1,84 @@
+"""Pulse height, peaking time, gain and linearity"""
+
+import numpy as np
+import pytest
+
+from meas.noise import enc_electrons, rms
+from meas.pulse import gain_mv_fc, linearity_pct, pulse
+from meas.waves import MeasureError
+
+TAU = 0.5e-6
+
+
+def cr_rc(amplitude, start=5e-6, base=0.8, step=5e-9):
+    """A CR-RC pulse of equal time constants peaking at amplitude, tau after start."""
+    t = np.arange(0, 15e-6, step)
+    x = np.clip((t - start) / TAU, 0, None)
+    return t, base + amplitude * x * np.exp(1 - x)
+
+
+def test_height_and_peaking_time():
+    t, v = cr_rc(0.1465)
+    base, height, when = pulse(t, v, 5e-6, 12e-6)
+    assert base == pytest.approx(0.8, abs=1e-9)
+    assert height == pytest.approx(0.1465, rel=1e-4)
+    assert when == pytest.approx(TAU, rel=5e-3)
+    assert gain_mv_fc(height, 10) == pytest.approx(14.65, rel=1e-4)
+
+
+def test_gain_catches_factor_of_two():
+    t, v = cr_rc(0.293)
+    assert gain_mv_fc(pulse(t, v, 5e-6, 12e-6)[1], 10) == pytest.approx(29.3, rel=1e-3)
+
+
+def test_inverted_pulse_gives_negative_gain():
+    t, v = cr_rc(-0.1465)
+    assert gain_mv_fc(pulse(t, v, 5e-6, 12e-6)[1], 10) == pytest.approx(-14.65, rel=1e-3)
+
+
+def test_empty_window_fails():
+    t, v = cr_rc(0.1)
+    with pytest.raises(MeasureError):
+        pulse(t, v, 20e-6, 30e-6)
+
+
+def test_linearity_of_a_straight_line_is_zero():
+    charges = [1, 2, 5, 10, 20, 30]
+    assert linearity_pct(charges, [0.0146 * q + 0.002 for q in charges]) == pytest.approx(0, abs=1e-9)
+
+
+def test_linearity_finds_a_compressed_top():
+    charges = np.array([1, 2, 5, 10, 20, 30], float)
+    heights = 0.0146 * charges
+    heights[-1] *= 0.95
+    slope, intercept = np.polyfit(charges, heights, 1)
+    expected = 100 * np.max(np.abs(heights - slope * charges - intercept)) / heights[-1]
+    assert linearity_pct(charges, heights) == pytest.approx(expected)
+    assert linearity_pct(charges[::-1], heights[::-1]) == pytest.approx(expected)
+    assert expected > 1
+
+
+def test_linearity_needs_distinct_charges():
+    with pytest.raises(MeasureError):
+        linearity_pct([1, 1, 1], [1, 2, 3])
+
+
+def test_white_noise_rms():
+    frequency = np.linspace(0, 1e6, 1001)
+    assert rms(frequency, np.full_like(frequency, 1e-7)) == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_enc_known_answer():
+    frequency = np.linspace(0, 1e6, 1001)
+    # 1e-4 V rms over 14.65 mV/fC is 42.6 e-
+    expected = 1e-4 / (14.65e-3 / 6241.509074)
+    assert enc_electrons(frequency, np.full_like(frequency, 1e-7), 14.65) == pytest.approx(expected, rel=1e-9)
+    assert enc_electrons(frequency, np.full_like(frequency, 1e-7), 29.3) == pytest.approx(expected / 2, rel=1e-9)
+
+
+def test_enc_rejects_negative_gain_and_falling_frequency():
+    frequency = np.linspace(0, 1e6, 11)
+    with pytest.raises(MeasureError):
+        enc_electrons(frequency, np.ones(11), -14.65)
+    with pytest.raises(MeasureError):
+        rms(frequency[::-1], np.ones(11))
