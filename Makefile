@@ -3,30 +3,32 @@
 CORNER ?= tt
 TEMP ?=
 SEED ?=
-SAMPLES ?= 20
+SAMPLES ?=
+JOBS ?= 8
 CONFIG := signoff/argrim.toml
 
 LEAVES := krummenacher csa shaper_hp shaper_int comparator peak_detector bias
+BENCHES := channel tran noise leak calib trim power stab startup pkd_lin
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+COSIM := build/rtl/sar_cal_cosim.so
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist symbols
+SIM_FLAGS := --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(SEED),--seed $(SEED)) $(if $(SAMPLES),--samples $(SAMPLES))
 
-all: netlist
+.PHONY: all netlist rtl symbols test signoff $(BENCHES)
+
+all: netlist rtl
 
 # Netlist leaves
 netlist: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | build/xschem
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
 	@echo "netlist $*"
-	@mkdir -p $(HOME)/.xschem
-	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
-
-build/xschem:
-	@mkdir -p $@
 
 # Regenerate symbols from schematics; the .sym files are committed
 symbols:
@@ -35,3 +37,25 @@ symbols:
 	  echo "symbol $$cell"; \
 	  xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol; exit' xschem/$$cell.sch >/dev/null 2>&1 || exit 1; \
 	done
+
+# Build the calibration logic for d_cosim
+rtl: $(COSIM)
+
+$(COSIM): rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+	@mkdir -p build/rtl
+	@echo "vlnggen sar_cal_cosim"
+	@# vlnggen names the library only after a .v argument, so the wrapper is linked under that name
+	@cd build/rtl && ln -sf ../../rtl/sar_cal_cosim.sv sar_cal_cosim.v && ngspice vlnggen sar_cal_cosim.v ../../rtl/sar_cal.sv >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { echo "vlnggen wrote no library"; cat build/rtl/vlnggen.log; exit 1; }
+
+# Run one bench at one corner
+$(BENCHES): netlist rtl
+	signoff sim $(CONFIG) $@ $(SIM_FLAGS) -j $(JOBS) --out build/sim/$@-$(CORNER)
+
+# Measurement tests, then the whole sign-off
+test: netlist rtl
+	python3 -m pytest -q tests
+	signoff run $(CONFIG) -j $(JOBS)
+
+signoff: netlist rtl
+	signoff run $(CONFIG) -j $(JOBS)

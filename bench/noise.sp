@@ -25,6 +25,7 @@ set wr_singlescale
 op
 print i(vdsense)
 noise v(xafe.vsh) isig dec 20 100 100meg 1
+setplot noise1
 wrdata noise.dat onoise_spectrum
 setplot noise2
 print all

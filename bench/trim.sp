@@ -1,5 +1,4 @@
 Argrim comparator trim range
-.include ../netlist/argrim_afe.spice
 
 .param vdd=1.8 code=16 cal_level=0
 
@@ -37,18 +36,19 @@ cload out_b 0 20f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-let code = 0
-while code < 32
-  alterparam code = $&code
+op
+let supply_now = v(vdd)
+set supply = $&supply_now
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code = $code
   reset
-  dc vin 0.65 0.95 0.2m
-  wrdata trip{$&code}.dat v(out)
-  let code = code + 1
+  dc vin 0.65 0.95 0.5m
+  wrdata trip_$code v(out)
 end
 alterparam code = 16
-alterparam cal_level = {vdd}
 reset
-dc vin 0.65 0.95 0.2m
-wrdata trip_cal.dat v(out)
+alter vcal dc = $supply
+dc vin 0.65 0.95 0.5m
+wrdata trip_cal v(out)
 .endc
 .end

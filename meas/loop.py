@@ -17,7 +17,11 @@ def tian(v_voltage_run, i_current_run):
 
 
 def phase_margin(frequency, loop_gain):
-    """180 degrees plus the phase of T where |T| last falls through 1."""
+    """180 degrees plus the phase of T, taken in (-360, 0], where |T| last falls through 1.
+
+    Only the two points around the crossing are unwrapped, because a loop with DC feedback can
+    pass through 180 degrees far below the crossover, where a whole-sweep unwrap goes astray.
+    """
     frequency, loop_gain = np.asarray(frequency, float), np.asarray(loop_gain, complex)
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:
@@ -28,8 +32,9 @@ def phase_margin(frequency, loop_gain):
     if len(falls) == 0:
         raise MeasureError("the loop gain stays above 1 over the whole sweep")
     k = falls[-1]
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
-    crossing = phase[k] + share * (phase[k + 1] - phase[k])
+    before = np.degrees(np.angle(loop_gain[k]))
+    turn = np.degrees(np.angle(loop_gain[k + 1] / loop_gain[k]))
+    crossing = (before + share * turn) % 360 - 360
     unity = np.exp(np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k])))
     return float(180 + crossing), float(unity)

@@ -7,7 +7,7 @@ LOOPS = ("csa", "shaper", "pkd")
 
 
 def margin(folder, loop):
-    voltage_path, current_path = folder / f"stab_{loop}_v.dat", folder / f"stab_{loop}_i.dat"
+    voltage_path, current_path = folder / f"stab_{loop}_v", folder / f"stab_{loop}_i"
     voltage_run, current_run = read_table(voltage_path), read_table(current_path)
     frequency = column(voltage_run, "frequency", voltage_path)
     gain = tian(column(voltage_run, f"v({loop}_load)", voltage_path), column(current_run, f"i(vprobe_{loop})", current_path))

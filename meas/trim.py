@@ -36,9 +36,9 @@ def dnl(trips):
 
 
 def measure(folder):
-    trips = np.array([trip(folder / f"trip{code}.dat") for code in CODES])
+    trips = np.array([trip(folder / f"trip_{code}") for code in CODES])
     lsb, worst = dnl(trips)
-    half = trip(folder / "trip_cal.dat") - trips[CENTRE]
+    half = trip(folder / "trip_cal") - trips[CENTRE]
     return {
         "trip_0_mv": 1e3 * (trips[0] - 0.8),
         "trip_16_mv": 1e3 * (trips[CENTRE] - 0.8),

@@ -87,8 +87,8 @@ def trip_tables(table_writer, lsb=3.9e-3, centre=0.8, dnl_at=None):
     vin = np.arange(0.65, 0.95, 0.2e-3)
     for code in range(32):
         trip = centre + (code - 16) * lsb + (0.5 * lsb if dnl_at is not None and code >= dnl_at else 0.0)
-        table_writer(f"trip{code}.dat", {"v-sweep": vin, "v(out)": 0.9 + 0.9 * np.tanh((vin - trip) / 0.4e-3)})
-    table_writer("trip_cal.dat", {"v-sweep": vin, "v(out)": 0.9 + 0.9 * np.tanh((vin - centre - 0.5 * lsb) / 0.4e-3)})
+        table_writer(f"trip_{code}", {"v-sweep": vin, "v(out)": 0.9 + 0.9 * np.tanh((vin - trip) / 0.4e-3)})
+    table_writer("trip_cal", {"v-sweep": vin, "v(out)": 0.9 + 0.9 * np.tanh((vin - centre - 0.5 * lsb) / 0.4e-3)})
 
 
 def test_trim_range_and_dnl(table_writer, tmp_path):
@@ -113,8 +113,8 @@ def test_stab_margins(table_writer, tmp_path):
         zo = 1e3 * (1 + s / (2 * np.pi * second))
         gain = a / (1 + s / (2 * np.pi * 1e3))
         scale = 1 / ((zi + zo) * (1 + gain * zi / (zi + zo)))
-        table_writer(f"stab_{loop}_v.dat", {"frequency": frequency, f"v({loop}_load)": (zi * scale).astype(complex)})
-        table_writer(f"stab_{loop}_i.dat", {"frequency": frequency, f"i(vprobe_{loop})": (-(zo * scale - 1)).astype(complex)})
+        table_writer(f"stab_{loop}_v", {"frequency": frequency, f"v({loop}_load)": (zi * scale).astype(complex)})
+        table_writer(f"stab_{loop}_i", {"frequency": frequency, f"i(vprobe_{loop})": (-(zo * scale - 1)).astype(complex)})
     figures = stab.measure(tmp_path)
     assert figures["pm_pkd_deg"] < figures["pm_csa_deg"] < figures["pm_shaper_deg"]
     assert 0 < figures["pm_pkd_deg"] < 90

@@ -89,3 +89,22 @@ def test_dnl_of_uneven_steps():
     lsb, worst = dnl(trips)
     assert lsb == pytest.approx((trips[-1] - trips[0]) / 31)
     assert worst == pytest.approx(abs((3.9e-3 + 0.78e-3) / lsb - 1))
+
+
+def test_phase_margin_ignores_a_low_frequency_turn():
+    # A loop whose phase passes 180 degrees at 300 Hz and recovers before the crossover near 10 MHz
+    frequency = np.logspace(1, 9, 161)
+    s = 2j * np.pi * frequency
+    wave = 2 * np.pi * 300
+    resonant = (s**2 + 0.2 * wave * s + wave**2) / (s**2 + 0.02 * wave * s + wave**2)
+    gain = two_pole(frequency, 1e5, 1e2, 2e7) * resonant
+    margin, unity = phase_margin(frequency, gain)
+    expected = 180 - np.degrees(np.arctan(unity / 1e2) + np.arctan(unity / 2e7))
+    assert margin == pytest.approx(expected, abs=1.0)
+
+
+def test_phase_margin_of_an_unstable_loop_is_negative():
+    frequency = np.logspace(1, 9, 161)
+    s = 2j * np.pi * frequency
+    gain = 1e4 / (1 + s / (2 * np.pi * 1e3)) ** 3
+    assert phase_margin(frequency, gain)[0] < 0

@@ -1,0 +1,75 @@
+Argrim loop gains of the CSA, the shaper and the peak detector
+
+.param vdd=1.8 leak=3n sink=50n
+
+* Supply and references
+vdd vdd 0 {vdd}
+iref 0 iref 1u
+rref iref 0 10meg
+vbls vbls 0 0.8
+rbl vbls vbl 10k
+rrst rst 0 50
+rpkr pkd_rst 0 50
+
+* Detector, pad and leakage
+cdet in 0 1p
+cpad in 0 150f
+ileak in 0 {leak}
+
+* Front end with each loop broken by a probe
+* Each probe's voltage source has its + node on the load side, and its current source drives that node.
+xbias vdd 0 iref ib_hp ib_int ib_cmp ib_pkd vbp_tail vbn_fold vbn_casc vref ibk vbn_filt_tail vbn_filt_fold bias
+xcsa vdd 0 in csa_drive csa_load test rst vbp_tail vbn_fold vbn_casc vref vbn_filt_tail vbn_filt_fold csa
+xkrum vdd 0 in csa_load vref ibk rst krummenacher
+vprobe_csa csa_load csa_drive dc 0 ac 1
+iprobe_csa 0 csa_load dc 0 ac 0
+rtest test vdd 50
+cw_vcsa csa_load 0 25f
+
+xhp vdd 0 csa_load shaper_drive shaper_load vbl ib_hp rst shaper_hp
+vprobe_shaper shaper_load shaper_drive dc 0 ac 1
+iprobe_shaper 0 shaper_load dc 0 ac 0
+cw_vhp shaper_load 0 20f
+xint vdd 0 shaper_load vsh vbl ib_int rst shaper_int
+cw_vsh vsh 0 35f
+
+* The tracking loop has gain only while the charging device conducts, so a sink stands for the tracking current.
+xpkd vdd 0 vsh pkd_out pkd_rst vbl ib_pkd pkd_drive pkd_load peak_detector
+vprobe_pkd pkd_load pkd_drive dc 0 ac 1
+iprobe_pkd 0 pkd_load dc 0 ac 0
+isink pkd_drive 0 {sink}
+cpkd pkd_out 0 2p
+
+* Comparator as the load on vsh
+rth vth vbl 10k
+xcmp vdd 0 vsh vth vbl cal t0 t1 t2 t3 t4 cmp ib_cmp comparator
+rcal cal 0 50
+rt0 t0 0 50
+rt1 t1 0 50
+rt2 t2 0 50
+rt3 t3 0 50
+rt4 t4 vdd 50
+xload cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__inv_1
+ccmp cmp_b 0 20f
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+ac dec 20 10 1g
+wrdata stab_csa_v v(csa_load)
+wrdata stab_shaper_v v(shaper_load)
+wrdata stab_pkd_v v(pkd_load)
+alter @vprobe_csa[acmag] = 0
+alter @vprobe_shaper[acmag] = 0
+alter @vprobe_pkd[acmag] = 0
+alter @iprobe_csa[acmag] = 1
+alter @iprobe_shaper[acmag] = 1
+alter @iprobe_pkd[acmag] = 1
+ac dec 20 10 1g
+wrdata stab_csa_i i(vprobe_csa)
+wrdata stab_shaper_i i(vprobe_shaper)
+wrdata stab_pkd_i i(vprobe_pkd)
+.endc
+.end

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and had only the requirements and the plan. Each finding below names a failing case that they worked by hand, the fix that the plan now carries, and the bench or run of this project that covers it. A row whose bench is not built yet says so, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Leakage from 0 to 10 nA with a plain 1:1 Krummenacher pair and tau_f = 5 us moves the CSA output by 250 mV (limit 150). A 1:9 mirror in weak inversion meets the shift but doubles g_f, so the gain falls 5.8% (limit 5).
+     - serious
+     - The compensating source takes its drive from the hold node through DC gain, and the pair is degenerated so that g_f moves by at most 25%.
+     - ``leak`` at every corner, which prints the CSA level, the gain and tau_f at 0, 3 and 10 nA.
+   * - 2
+     - ENC at ff_hot with 2.0 pF, 8 nV/rtHz and a 110 e- compensator reaches 256 e- (limit 250).
+     - serious
+     - Input capacitance held to 1.6 pF, 20 uA in each input transistor, compensator budgeted at 138 e-.
+     - ``noise`` at every corner, which prints the largest device contributions. The input capacitance is printed by ``stab`` from an AC run with the loop open.
+   * - 3
+     - A two-flop synchroniser with two cycles a bit makes each decision read the previous trial, so a +12 mV offset ends at code 24 instead of 18.
+     - serious
+     - Three cycles a bit (set, sample, use), 18 cycles in all.
+     - ``calib`` at every corner over 10 seeds. The self-checking logic bench is not built yet.
+   * - 4
+     - A plain binary search leaves up to one LSB, and with 0.2 LSB of DNL that is 0.33 fC at ss_cold (limit 0.3).
+     - serious
+     - A half unit is steered only while cal is high, so the residual is half an LSB plus DNL.
+     - ``calib`` over 10 seeds at every corner, and ``trim``, which prints the DNL and the half unit.
+   * - 5
+     - A gm-C integrator on a simple weak-inversion pair slews at 0.13 V/us and cuts a 10 fC pulse to 7.6 mV/fC with its peak at 0.70 us.
+     - serious
+     - Linearised transconductors for both time constants.
+     - ``tran`` at 1, 10 and 30 fC, and ``pkd_lin``.
+   * - 6
+     - With all of the gain of 4.3 in shaper_hp, its output steps 1.29 V at 30 fC and clips near 18 fC.
+     - serious
+     - Gain of 1.5 in shaper_hp and 2.85 in shaper_int.
+     - ``tran`` and ``pkd_lin``, which print the swing at vhp for 30 fC.
+   * - 7
+     - At ss_cold and 1.7 V an nfet follower tops out near 0.93 V against a 0.95 V peak, and its gain of 0.81 fails the 5% tracking check.
+     - serious
+     - A pfet charging device and a unity-gain OTA buffer on PKD_OUT.
+     - ``channel`` at every corner, and ``pkd_lin``.
+   * - 8
+     - A quiescent CSA output at 0.45 V pushes the fold's NMOS sources out of saturation.
+     - serious
+     - Quiescent CSA output at 0.65 V, top of the swing at 1.1 V.
+     - ``tran``, which prints the CSA level, and ``startup``. A print of each CSA device's saturation margin is not built yet.
+   * - 9
+     - The MIM's low corner makes 15 mV/fC nominal into 17.3 mV/fC at ff_hot, 18.2 mV/fC with the rest of the spread (limit 18).
+     - serious
+     - Nominal 14.65 mV/fC, the rest of the spread within 5%, shaper ratios from equal unit capacitors.
+     - ``tran`` at every corner.
+   * - 10
+     - At the crossings of process against passives a weak-inversion gm-C constant moves by -19% and +27.5%, so 0.457 us becomes 0.370 us (limit 0.375).
+     - serious
+     - No time constant rests on R times C, and the nominal peaking time is 0.48 us.
+     - ``tran`` at the four crossings, recorded in ``runs/``. The crossings run is not made yet.
+   * - 11
+     - A model whose CSA output is an ideal step peaks 6.9% above the transistors (limit 5).
+     - serious
+     - The model takes tau_f and the charge collection from a CSA run at the same corner.
+     - ``model`` at every corner. The model is not built yet.
+   * - 12
+     - With no reset before it, the peak detector holds the power-up transient, so a later 10 fC pulse reads 15% low.
+     - serious
+     - PKD_RST is held high through power-up and calibration and pulsed before each checked event.
+     - ``channel`` at every corner.
+   * - 13
+     - Released at 40 us, the CSA input is still charging through the nA compensator, which takes 40 to 70 us.
+     - serious
+     - RSTN held low through the ramp closes a CSA reset switch, and the channel bench releases RSTN at 60 us.
+     - ``startup`` at every corner.
+   * - 14
+     - A capacitor into an amplifier with capacitive feedback inverts, so the pulse comes out negative unless the integrator inverts too.
+     - minor
+     - Both shaper stages invert, so vsh rises.
+     - ``tran``, whose gain is negative for an inverted pulse and so fails its row.
