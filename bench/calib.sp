@@ -1,0 +1,28 @@
+Argrim threshold calibration
+.include ../netlist/argrim_channel.spice
+.include channel_fixture.spice
+
+.param vdd=1.8 release=60u leak=3n
+
+* Threshold ramps: before calibration in reset, then down and up across the baseline after it
+vths vths 0 pwl(0 0.9 20u 0.9 56u 0.7 60u 0.82 85u 0.82 105u 0.78 125u 0.82)
+rth vths vth 10k
+
+* Peak detector held in reset, test input quiet
+vpkr pkrs 0 pwl(0 0 10u {vdd})
+rpkr pkrs pkd_rst 50
+vtest tests 0 pwl(0 0 10u {vdd})
+rtest tests test 50
+
+* Detector pulse of 10 fC at 130 us for the gain
+isig in 0 pwl(0 0 130u 0 130.001u 1u 130.01u 1u 130.011u 0)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(vdd) v(hit) v(cal_done) v(vth) v(vbl) v(xchan.xafe.vsh)
+tran 5n 140u uic
+wrdata calib.dat v(vdd) v(hit) v(cal_done) v(vth) v(vbl) v(xchan.xafe.vsh)
+.endc
+.end
