@@ -10,7 +10,10 @@ rib ib 0 10meg
 vrefs refs 0 0.8
 rth refs vth 10k
 rbl refs vbl 10k
-vin ins 0 0.8
+* Input ramps up and down across the trip point expected at each code
+* A ramp in a transient is used because every point of a DC sweep needed gmin stepping here.
+.param centre={0.8 + (code - 16) * 4m}
+vin ins 0 pwl(0 {centre - 12m} 2u {centre - 12m} 14u {centre + 12m} 26u {centre - 12m})
 rin ins in 10k
 
 * Controls through 50 ohm
@@ -36,19 +39,20 @@ cload out_b 0 20f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+save v(in) v(out) v(vdd)
 op
 let supply_now = v(vdd)
 set supply = $&supply_now
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $code
   reset
-  dc vin 0.65 0.95 0.5m
-  wrdata trip_$code v(out)
+  tran 10n 26u
+  wrdata trip_$code v(in) v(out)
 end
 alterparam code = 16
 reset
 alter vcal dc = $supply
-dc vin 0.65 0.95 0.5m
-wrdata trip_cal v(out)
+tran 10n 26u
+wrdata trip_cal v(in) v(out)
 .endc
 .end

@@ -10,16 +10,19 @@ CENTRE = 16
 
 
 def trip(path):
-    """Input voltage at which the comparator output passes mid-supply, rising."""
+    """Input voltage at which the comparator switches, the mean of the rising and the falling ramp.
+
+    Averaging the two directions cancels the comparator's delay on the ramp.
+    """
     table = read_table(path)
-    vin, out = column(table, "v-sweep", path), column(table, "v(out)", path)
-    level = 0.5 * (out.min() + out.max())
+    t, vin, out = column(table, "time", path), column(table, "v(in)", path), column(table, "v(out)", path)
     if out.max() - out.min() < 0.5:
-        raise MeasureError(f"{path}: the output swings only {out.max() - out.min():.3g} V over the sweep")
-    found = crossings(vin, out, level, rising=True)
-    if len(found) != 1:
-        raise MeasureError(f"{path}: the output rises {len(found)} times over the sweep")
-    return found[0]
+        raise MeasureError(f"{path}: the output swings only {out.max() - out.min():.3g} V over the ramp")
+    level = 0.5 * (out.min() + out.max())
+    rising, falling = crossings(t, out, level, rising=True), crossings(t, out, level, rising=False)
+    if len(rising) != 1 or len(falling) != 1:
+        raise MeasureError(f"{path}: the output rises {len(rising)} and falls {len(falling)} times over the ramps")
+    return 0.5 * (float(np.interp(rising[0], t, vin)) + float(np.interp(falling[0], t, vin)))
 
 
 def smaller_end(low, centre, high):

@@ -19,17 +19,18 @@ def run_folder():
     return Path(folder)
 
 
-def read_table(path):
+def read_table(path, rows=2):
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name.
 
-    A complex vector comes as two columns of the same name and is returned complex.
+    A complex vector comes as two columns of the same name and is returned complex. An operating
+    point is a table of one row, so it asks for rows=1.
     """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds fewer than two rows")
+    if len(lines) < rows + 1:
+        raise MeasureError(f"{path} holds fewer than {rows} rows")
     names = lines[0]
     try:
         rows = np.array([[float(word) for word in line] for line in lines[1:]])

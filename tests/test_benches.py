@@ -83,12 +83,19 @@ def test_pkd_linearity(table_writer, tmp_path):
     assert figures["held_10fc_mv"] == pytest.approx(146.5, rel=1e-6)
 
 
-def trip_tables(table_writer, lsb=3.9e-3, centre=0.8, dnl_at=None):
-    vin = np.arange(0.65, 0.95, 0.2e-3)
+def trip_tables(table_writer, lsb=3.9e-3, centre=0.8, dnl_at=None, delay=0.2e-6):
+    """Ramps up and down across each code's trip, with a comparator that answers after a delay."""
+    t = np.arange(0, 26e-6, 10e-9)
+
+    def ramp_table(name, trip, expected):
+        vin = np.interp(t, [0, 2e-6, 14e-6, 26e-6], [expected - 12e-3, expected - 12e-3, expected + 12e-3, expected - 12e-3])
+        seen = np.interp(t - delay, t, vin)
+        table_writer(name, {"time": t, "v(in)": vin, "v(out)": np.where(seen > trip, 1.8, 0.0)})
+
     for code in range(32):
         trip = centre + (code - 16) * lsb + (0.5 * lsb if dnl_at is not None and code >= dnl_at else 0.0)
-        table_writer(f"trip_{code}", {"v-sweep": vin, "v(out)": 0.9 + 0.9 * np.tanh((vin - trip) / 0.4e-3)})
-    table_writer("trip_cal", {"v-sweep": vin, "v(out)": 0.9 + 0.9 * np.tanh((vin - centre - 0.5 * lsb) / 0.4e-3)})
+        ramp_table(f"trip_{code}", trip, 0.8 + (code - 16) * 4e-3)
+    ramp_table("trip_cal", centre + 0.5 * lsb, 0.8)
 
 
 def test_trim_range_and_dnl(table_writer, tmp_path):

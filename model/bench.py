@@ -1,0 +1,93 @@
+"""Behavioural model against the transistors at 10 fC"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+from string import Template
+
+from meas.pulse import pulse
+from meas.waves import MeasureError, column, main, read_table
+
+from . import extract
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "model" / "decks"
+START = 5e-6
+CHARGE = 10e-15
+ERROR = re.compile(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", re.M)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def simulate(folder, deck, **values):
+    """Fill a deck's placeholders, run it in ngspice and fail on any error in its log."""
+    text = Template((DECKS / f"{deck}.sp").read_text()).substitute(values)
+    path = folder / f"{deck}.sp"
+    path.write_text(text)
+    print(f"running {deck}", flush=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{deck}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or ERROR.search(done.stdout + done.stderr):
+        raise MeasureError(f"ngspice failed on {deck}; see {folder / (deck + '.log')}")
+
+
+def table(folder, name, rows=2):
+    return read_table(folder / name, rows)
+
+
+def build_model(folder):
+    osdi = folder / "argrim.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "argrim.va"), "-o", str(osdi)], capture_output=True, text=True)
+    if done.returncode != 0 or not osdi.is_file():
+        raise MeasureError(f"openvaf failed: {done.stdout}{done.stderr}")
+    return osdi
+
+
+def measure(folder):
+    common = {"header": environment("SIGNOFF_HEADER"), "netlist": environment("SIGNOFF_NETLIST"), "root": str(ROOT)}
+    vdd = float(environment("SIGNOFF_VDD"))
+
+    # Extract the charge amplifier
+    simulate(folder, "csa_run", **common)
+    wave = table(folder, "csa_pulse")
+    parameters = extract.charge_amplifier(column(wave, "time"), column(wave, "v(vcsa)"), START, CHARGE)
+    level0 = column(table(folder, "csa_leak0", rows=1), "v(vcsa)")[0]
+    level10 = column(table(folder, "csa_leak10", rows=1), "v(vcsa)")[0]
+    parameters["shift"] = (level10 - level0) / 10e-9
+
+    # Extract the shaper with a step of the CSA's own height
+    step = CHARGE / parameters["cf"]
+    simulate(folder, "shaper_run", level=f"{parameters['vcsa0']:.6g}", step=f"{step:.6g}", **common)
+    wave = table(folder, "shaper_step")
+    parameters |= extract.shaper(*(column(wave, name) for name in ("time", "v(vin)", "v(vhp)", "v(vsh)", "v(vbl)")), START)
+
+    # Extract the comparator threshold
+    simulate(folder, "comparator_run", **common)
+    trips = [extract.trip(column(table(folder, f"trip_{code}"), "v-sweep"), column(table(folder, f"trip_{code}"), "v(cmp)")) for code in (0, 16, 31)]
+    parameters |= extract.comparator(*trips, 0.845)
+
+    # Simulate the model and the transistors at 10 fC
+    osdi = build_model(folder)
+    listed = " ".join(f"{name}={value:.6g}" for name, value in parameters.items()) + f" vdd={vdd:g}"
+    simulate(folder, "model_run", header=common["header"], osdi=str(osdi), parameters=listed, vdd=f"{vdd:g}")
+    simulate(folder, "afe_run", **common)
+    model_wave, transistor_wave = table(folder, "model_pulse"), table(folder, "afe_pulse")
+    _, model_peak, _ = pulse(column(model_wave, "time"), column(model_wave, "v(vsh)"), START, START + 5e-6)
+    _, transistor_peak, _ = pulse(column(transistor_wave, "time"), column(transistor_wave, "v(xafe.vsh)"), START, START + 5e-6)
+    if transistor_peak <= 0:
+        raise MeasureError("the transistor shaper output does not rise at 10 fC")
+
+    figures = {f"model_{name}": value for name, value in parameters.items()}
+    figures |= {"model_peak_mv": 1e3 * model_peak, "transistor_peak_mv": 1e3 * transistor_peak,
+                "peak_err_pct": 100 * abs(model_peak - transistor_peak) / transistor_peak}
+    return figures
+
+
+if __name__ == "__main__":
+    main(measure)
