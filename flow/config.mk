@@ -15,6 +15,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
 
 # Timing corners
+# The slow and fast Liberty lie outside 1.7 to 1.9 V and 0 to 70 C on both sides,
+# so together they bracket the channel.
 SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -22,8 +24,6 @@ export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.6
 
-# Repair
+# Hold repair margin (ns)
 export HOLD_SLACK_MARGIN = 0.1
-export TNS_END_PERCENT   = 100
