@@ -8,7 +8,7 @@ JOBS ?= 8
 CONFIG := signoff/argrim.toml
 
 LEAVES := krummenacher csa shaper_hp shaper_int comparator peak_detector bias
-BENCHES := channel tran noise leak calib trim power stab startup pkd_lin
+BENCHES := channel tran noise leak calib trim power stab startup pkd_lin model logic
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COSIM := build/rtl/sar_cal_cosim.so
@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 
 SIM_FLAGS := --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(SEED),--seed $(SEED)) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all netlist rtl symbols test signoff $(BENCHES)
+.PHONY: all netlist rtl symbols test signoff mc model-check flow $(BENCHES)
 
 all: netlist rtl
 
@@ -59,3 +59,17 @@ test: netlist rtl
 
 signoff: netlist rtl
 	signoff run $(CONFIG) -j $(JOBS)
+
+# Record the 20-seed calibration run at one corner
+mc: netlist rtl
+	signoff sim $(CONFIG) calib --corner $(CORNER) --samples 20 -j $(JOBS) --out build/sim/mc-$(CORNER)
+	python3 -m meas.record build/sim/mc-$(CORNER) runs/calib-20-seeds-$(CORNER) "make mc CORNER=$(CORNER)"
+
+# Check the behavioural model on its known answers, then against the transistors
+model-check: netlist
+	python3 -m pytest -q tests/test_model.py
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER)
+
+# Place and route the calibration logic
+flow:
+	bash flow/run.sh
