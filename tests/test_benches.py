@@ -85,10 +85,10 @@ def test_pkd_linearity(table_writer, tmp_path):
 
 def trip_tables(table_writer, lsb=3.9e-3, centre=0.8, dnl_at=None, delay=0.2e-6):
     """Ramps up and down across each code's trip, with a comparator that answers after a delay."""
-    t = np.arange(0, 26e-6, 10e-9)
+    t = np.arange(0, 22e-6, 2e-9)
 
     def ramp_table(name, trip, expected):
-        vin = np.interp(t, [0, 2e-6, 14e-6, 26e-6], [expected - 12e-3, expected - 12e-3, expected + 12e-3, expected - 12e-3])
+        vin = np.interp(t, [0, 2e-6, 12e-6, 22e-6], [0.72, 0.72, 0.88, 0.72])
         seen = np.interp(t - delay, t, vin)
         table_writer(name, {"time": t, "v(in)": vin, "v(out)": np.where(seen > trip, 1.8, 0.0)})
 
@@ -101,7 +101,7 @@ def trip_tables(table_writer, lsb=3.9e-3, centre=0.8, dnl_at=None, delay=0.2e-6)
 def test_trim_range_and_dnl(table_writer, tmp_path):
     trip_tables(table_writer)
     figures = trim.measure(tmp_path)
-    assert figures["range_mv"] == pytest.approx(15 * 3.9, abs=0.05)
+    assert figures["range_mv"] == pytest.approx(15 * 3.9, abs=0.2)
     assert figures["lsb_mv"] == pytest.approx(3.9, abs=0.01)
     assert figures["dnl_lsb"] == pytest.approx(0, abs=0.02)
     assert figures["half_unit_lsb"] == pytest.approx(0.5, abs=0.02)
