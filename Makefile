@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 
 SIM_FLAGS := --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(SEED),--seed $(SEED)) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all netlist rtl symbols test signoff mc model-check flow $(BENCHES)
+.PHONY: all netlist rtl symbols test signoff mc model-check flow crossings datasheet $(BENCHES)
 
 all: netlist rtl
 
@@ -73,3 +73,13 @@ model-check: netlist
 # Place and route the calibration logic
 flow:
 	bash flow/run.sh
+
+# Run the shortest benches once at the crossings of the specification's ranges, and record them
+CROSSINGS := ss_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
+crossings: netlist rtl
+	signoff sim runs/crossings.toml tran trim startup stab --corner $(CROSSINGS) -j $(JOBS) --out build/sim/crossings
+	python3 -m meas.record build/sim/crossings runs/crossings "make crossings"
+
+# Redraw the datasheet plots from the last whole sign-off run
+datasheet:
+	python3 doc/plots.py

@@ -6,18 +6,28 @@ from .noise import enc_electrons
 from .pulse import ELECTRONS_PER_FC, gain_mv_fc, pulse
 from .waves import MeasureError, column, main, read_table
 
-CONTRIBUTION = re.compile(r"^onoise_total\.m\.(\S+?)\.m\S+ = (\S+)$|^onoise_total_(\S+?) = (\S+)$")
+CONTRIBUTION = re.compile(r"^onoise_total(?:\.m\.|_)(\S+) = (\S+)$")
+PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs", "thermal"}
+
+
+def instance(key):
+    """The device instance behind one noise entry: a MOS without its model, a resistor without its body piece."""
+    key = re.sub(r"\.msky130\w*$", "", key)
+    if key.startswith("r."):
+        key = key[2:].rsplit(".", 1)[0]
+    return key
 
 
 def contributions(log_text):
-    """Integrated output noise of each device, in V rms, from the noise summary in the log."""
-    found = {}
+    """Integrated output noise of each device instance, in V rms, from the noise summary in the log."""
+    power = {}
     for line in log_text.splitlines():
         match = CONTRIBUTION.match(line.strip())
-        if match and "." not in (match[3] or "."):
-            name, value = (match[1], match[2]) if match[1] else (match[3], match[4])
-            found[name] = float(value)
-    return found
+        if not match or re.split(r"[._]", match[1])[-1] in PARTS:
+            continue
+        name = instance(match[1])
+        power[name] = power.get(name, 0.0) + float(match[2]) ** 2
+    return {name: value**0.5 for name, value in power.items()}
 
 
 def measure(folder):

@@ -82,3 +82,23 @@ def test_enc_rejects_negative_gain_and_falling_frequency():
         enc_electrons(frequency, np.ones(11), -14.65)
     with pytest.raises(MeasureError):
         rms(frequency[::-1], np.ones(11))
+
+
+def test_noise_contributions_group_by_instance():
+    from meas.noise_bench import contributions
+
+    log = "\n".join([
+        "onoise_total = 5.0e-04",
+        "onoise_total.m.xafe.xcsa.xm1.msky130_fd_pr__pfet_01v8 = 3.0e-04",
+        "onoise_total.m.xafe.xcsa.xm1.msky130_fd_pr__pfet_01v8.1overf = 1.0e-04",
+        "onoise_total_ddet = 2.0e-04",
+        "onoise_total_ddet_id = 2.0e-04",
+        "onoise_total_r.xafe.xbias.xr1.rbody = 3.0e-06",
+        "onoise_total_r.xafe.xbias.xr1.rbody_thermal = 3.0e-06",
+        "onoise_total_r.xafe.xbias.xr1.rhead = 4.0e-06",
+    ])
+    found = contributions(log)
+    assert found["xafe.xcsa.xm1"] == pytest.approx(3.0e-4)
+    assert found["ddet"] == pytest.approx(2.0e-4)
+    assert found["xafe.xbias.xr1"] == pytest.approx(5.0e-6)
+    assert len(found) == 3
