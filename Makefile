@@ -17,9 +17,9 @@ export TMPDIR := /tmp
 
 SIM_FLAGS := --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(SEED),--seed $(SEED)) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all netlist rtl symbols test signoff mc model-check flow crossings datasheet $(BENCHES)
+.PHONY: all netlist rtl layout symbols test signoff mc model-check flow crossings datasheet $(BENCHES)
 
-all: netlist rtl
+all: netlist rtl layout
 
 # Netlist leaves
 netlist: $(NETLISTS)
@@ -48,17 +48,27 @@ $(COSIM): rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 	@cd build/rtl && ln -sf ../../rtl/sar_cal_cosim.sv sar_cal_cosim.v && ngspice vlnggen sar_cal_cosim.v ../../rtl/sar_cal.sv >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { echo "vlnggen wrote no library"; cat build/rtl/vlnggen.log; exit 1; }
 
+# Draw the comparator core
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl layout/route.tcl
+	@echo "layout comparator"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl >build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout"; cat build/layout.log; exit 1; }
+
 # Run one bench at one corner
-$(BENCHES): netlist rtl
+$(BENCHES): netlist rtl layout
 	signoff sim $(CONFIG) $@ $(SIM_FLAGS) -j $(JOBS) --out build/sim/$@-$(CORNER)
 
 # Measurement tests, then the whole sign-off
-test: netlist rtl
-	python3 -m pytest -q tests
-	signoff run $(CONFIG) -j $(JOBS)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist rtl
-	signoff run $(CONFIG) -j $(JOBS)
+test: netlist rtl layout
+	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+
+signoff: netlist rtl layout
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 
 # Record the 20-seed calibration run at one corner
 mc: netlist rtl
