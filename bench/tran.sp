@@ -19,5 +19,7 @@ set wr_singlescale
 save v(xafe.vcsa) v(xafe.vhp) v(xafe.vsh)
 tran 5n 65u
 wrdata tran.dat v(xafe.vcsa) v(xafe.vhp) v(xafe.vsh)
+op
+show m : vds vdsat id
 .endc
 .end

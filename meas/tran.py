@@ -1,7 +1,8 @@
 """Charge gain and peaking time at 1, 10 and 30 fC"""
 
 from .pulse import baseline, gain_mv_fc, pulse
-from .waves import column, main, read_table
+from .saturation import device_table, margins
+from .waves import MeasureError, column, main, read_table
 
 EVENTS = {1: 5e-6, 10: 25e-6, 30: 45e-6}
 
@@ -20,6 +21,15 @@ def measure(folder):
         figures[f"tpeak_{charge}fc_us"] = 1e6 * when
         _, swing, _ = pulse(t, vhp, start, start + 10e-6)
         figures[f"vhp_swing_{charge}fc_mv"] = 1e3 * swing
+    # List the saturation margin of every CSA device that carries bias current
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    found = margins(device_table(log.read_text(errors="replace")), "xafe.xcsa.")
+    for name, margin in sorted(found.items()):
+        print(f"saturation margin {name}: {1e3 * margin:.0f} mV")
+    figures["csa_sat_margin_mv"] = 1e3 * min(found.values())
+
     figures["gain_mv_fc"] = figures["gain_10fc_mv_fc"]
     figures["tpeak_us"] = figures["tpeak_10fc_us"]
     return figures

@@ -35,7 +35,14 @@ def test_tran_gain_and_peaking(table_writer, tmp_path):
     vsh = shaped(t, {5e-6: 0.01465, 25e-6: 0.1465, 45e-6: 0.4395})
     vhp = 1.1 - (shaped(t, {5e-6: 0.015, 25e-6: 0.15, 45e-6: 0.45}) - 0.8)
     table_writer("tran.dat", {"time": t, "v(xafe.vcsa)": np.full_like(t, 0.65), "v(xafe.vhp)": vhp, "v(xafe.vsh)": vsh})
+    (tmp_path / "run.log").write_text("""
+      model xafe.xcsa.xm4:nshort xafe.xcsa.xm5:nshort
+        vds              0.45                  0.25
+      vdsat              0.15                  0.12
+         id            2.3e-05               2.3e-05
+""")
     figures = tran.measure(tmp_path)
+    assert figures["csa_sat_margin_mv"] == pytest.approx(130)
     assert figures["gain_mv_fc"] == pytest.approx(14.65, rel=1e-3)
     assert figures["tpeak_us"] == pytest.approx(0.5, rel=1e-2)
     assert figures["vhp_swing_30fc_mv"] == pytest.approx(-450, rel=1e-3)

@@ -102,3 +102,36 @@ def test_noise_contributions_group_by_instance():
     assert found["ddet"] == pytest.approx(2.0e-4)
     assert found["xafe.xbias.xr1"] == pytest.approx(5.0e-6)
     assert len(found) == 3
+
+
+SHOW = """
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xafe.xcsa.xm4.msky m.xafe.xcsa.xm5.msky m.xafe.xcsa.xm10.msky
+      model xafe.xcsa.xm4:nshort xafe.xcsa.xm5:nshort xafe.xcsa.xm10:nshort
+        vds              0.45                  0.05                 0.6
+      vdsat              0.15                  0.12                 0.04
+         id            2.3e-05               2.3e-05             1e-12
+
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xafe.xcsa.xm1.msky1 m.xafe.xhp.xm1.msky1
+      model xafe.xcsa.xm1:pshort_ xafe.xhp.xm1:pshort_
+        vds             -0.40                 -0.9
+      vdsat             -0.06                -0.05
+         id            -2.5e-05              -1e-06
+"""
+
+
+def test_saturation_margins_pick_carrying_devices_of_one_cell():
+    from meas.saturation import device_table, margins
+
+    found = margins(device_table(SHOW), "xafe.xcsa.")
+    assert found == pytest.approx({"xafe.xcsa.xm4": 0.30, "xafe.xcsa.xm5": -0.07, "xafe.xcsa.xm1": 0.34})
+    assert min(found, key=found.get) == "xafe.xcsa.xm5"
+
+
+def test_saturation_table_refuses_a_garbled_line():
+    from meas.saturation import device_table
+    from meas.waves import MeasureError
+
+    with pytest.raises(MeasureError):
+        device_table(SHOW.replace("0.45 ", "0.4x5 "))
