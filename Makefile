@@ -90,6 +90,7 @@ crossings: netlist rtl
 	signoff sim runs/crossings.toml tran trim startup stab --corner $(CROSSINGS) -j $(JOBS) --out build/sim/crossings
 	python3 -m meas.record build/sim/crossings runs/crossings "make crossings"
 
-# Redraw the datasheet plots from the last whole sign-off run
+# Redraw the datasheet plots and results tables from the last sign-off runs
 datasheet:
 	python3 doc/plots.py
+	python3 doc/results.py

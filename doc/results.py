@@ -1,0 +1,42 @@
+"""Results tables of README.md and doc/datasheet.md from the last sign-off runs
+
+Rewrites the part of each file between the results markers with the tables that `signoff run`
+left in build/signoff/CONFIG/spec/table.md, and names the commit that they came from.
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+CONFIGS = {
+    "argrim": "Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, with the comparator core extracted from its layout",
+    "comparator": "Comparator core (`signoff/comparator.toml`): extracted from its layout",
+}
+
+
+def section():
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    parts = [BEGIN, f"These tables were written by `doc/results.py` from the `signoff run` of each configuration at commit {revision}."]
+    for name, title in CONFIGS.items():
+        table = ROOT / "build" / "signoff" / name / "spec" / "table.md"
+        if not table.is_file():
+            raise SystemExit(f"Error: {table} is missing; run make signoff first")
+        parts += ["", f"{title}.", "", table.read_text().strip()]
+    return "\n".join(parts + [END])
+
+
+def main():
+    text = section()
+    for path in (ROOT / "README.md", ROOT / "doc" / "datasheet.md"):
+        body = path.read_text()
+        if BEGIN not in body or END not in body:
+            raise SystemExit(f"Error: {path} has no results markers")
+        head, rest = body.split(BEGIN, 1)
+        path.write_text(head + text + rest.split(END, 1)[1])
+        print(f"results written to {path.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
