@@ -1,10 +1,31 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
 T {Peak detector} -200 -300 0 0 0.5 0.5 {}
+T {W/L 4 x 1/4: IB diode, 250 nA a finger} 90 -20 0 0 0.25 0.25 {}
+T {W/L 4/1: tracking pair, IN side, wider than the FB side so HOLD rests about 20 mV above IN} 90 240 0 0 0.25 0.25 {}
+T {W/L 2.8/1: tracking pair, FB side} 490 240 0 0 0.25 0.25 {}
+T {W/L 1/1: mirror diode} 890 240 0 0 0.25 0.25 {}
+T {W/L 1/1: mirror output, the OTA sinks the difference from the diode} 1290 240 0 0 0.25 0.25 {}
+T {W/L 4 x 1/4: tracking OTA tail, 1 uA, also the largest charging current} 1690 240 0 0 0.25 0.25 {}
+T {W/L 0.42/1: diode on the OTA output, passes only the current that IN above FB asks for} 90 500 0 0 0.25 0.25 {}
+T {W/L 0.42/1: charging device, mirrors the diode 1:1, at most the 1 uA OTA tail, reaches VDD - 0.2 V} 490 500 0 0 0.25 0.25 {}
+T {W/L 11/11: hold cap, 0.25 pF, tracks 2.3 V/us with 0.6 uA} 860 500 0 0 0.25 0.25 {}
+T {W/L 0.42/0.5: reset switch into the sink, charge goes to VSS and never to VBL} 1290 500 0 0 0.25 0.25 {}
+T {W/L 2 x 1/4: reset sink, 0.5 uA against the loop, so HOLD settles just below VBL} 1690 500 0 0 0.25 0.25 {}
+T {W/L 2/2: buffer pair, moderate inversion so its source sits low and the diode side keeps 0.1 V at 1.27 V in} 90 760 0 0 0.25 0.25 {}
+T {W/L 2/2: buffer pair, feedback side} 490 760 0 0 0.25 0.25 {}
+T {W/L 16/2: buffer mirror diode, wide for a low Vsg at 1.7 V} 890 760 0 0 0.25 0.25 {}
+T {W/L 16/2: buffer mirror output, sources the 2 pF column line} 1290 760 0 0 0.25 0.25 {}
+T {W/L 12 x 1/4: buffer tail, 3 uA, slews 2 pF at 1.5 V/us} 1690 760 0 0 0.25 0.25 {}
+T {W/L 4/1: reset input, same as MT1, so HOLD is compared with VBL during reset through a gate only} 90 1020 0 0 0.25 0.25 {}
+T {W/L 2/0.5: tail switch of MT1, open during reset, 0.6 mV across it at 1 uA} 490 1020 0 0 0.25 0.25 {}
+T {W/L 2/0.5: tail switch of MT1R, closed during reset} 890 1020 0 0 0.25 0.25 {}
+T {W/L 0.42/0.5: RST inverter, no static current} 1290 1020 0 0 0.25 0.25 {}
+T {W/L 0.42/0.5: RST inverter} 1690 1020 0 0 0.25 0.25 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=VDD}
 C {lab_pin.sym} -600 0 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {iopin.sym} -600 40 0 0 {name=p3 lab=VSS}
@@ -28,92 +49,113 @@ C {lab_pin.sym} 20 -30 0 1 {name=l19 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l21 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {W/L 4 x 1/4: IB diode, 250 nA a finger} 90 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MT1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=G}
-C {lab_pin.sym} 20 290 0 1 {name=l24 sig_type=std_logic lab=ST}
+C {lab_pin.sym} 20 290 0 1 {name=l24 sig_type=std_logic lab=SI}
 C {lab_pin.sym} -20 260 0 0 {name=l25 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 260 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {W/L 4/1: tracking pair, IN side, wider than the FB side so HOLD rests about 20 mV above IN} 90 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MT2 L=1 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 230 0 1 {name=l27 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 420 290 0 1 {name=l28 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 380 260 0 0 {name=l29 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 420 260 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {W/L 2.8/1: tracking pair, FB side} 490 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=MT3 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 230 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 290 0 1 {name=l32 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 780 260 0 0 {name=l33 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 820 260 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {W/L 1/1: mirror diode} 890 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=MT4 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 290 0 1 {name=l36 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1180 260 0 0 {name=l37 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 1220 260 0 1 {name=l38 sig_type=std_logic lab=VDD}
-T {W/L 1/1: mirror output, the OTA sinks the difference from the diode} 1290 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=MT5 L=4 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l39 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 1620 290 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 260 0 0 {name=l41 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1620 260 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {W/L 4 x 1/4: tracking OTA tail, 1 uA, also the largest charging current} 1690 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MD L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 550 0 1 {name=l44 sig_type=std_logic lab=G}
 C {lab_pin.sym} -20 520 0 0 {name=l45 sig_type=std_logic lab=G}
 C {lab_pin.sym} 20 520 0 1 {name=l46 sig_type=std_logic lab=VDD}
-T {W/L 0.42/1: diode on the OTA output, passes only the current that IN above FB asks for} 90 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 520 0 0 {name=MC L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 490 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 550 0 1 {name=l48 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 380 520 0 0 {name=l49 sig_type=std_logic lab=G}
 C {lab_pin.sym} 420 520 0 1 {name=l50 sig_type=std_logic lab=VDD}
-T {W/L 0.42/1: charging device, mirrors the diode 1:1, at most the 1 uA OTA tail, reaches VDD - 0.2 V} 490 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 520 0 0 {name=CH model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 490 0 1 {name=l51 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 800 550 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {W/L 11/11: hold cap, 0.25 pF, tracks 2.3 V/us with 0.6 uA} 860 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MR L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 1 {name=l53 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 1220 550 0 1 {name=l54 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1180 520 0 0 {name=l55 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1220 520 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {W/L 0.42/0.5: reset switch into the sink, charge goes to VSS and never to VBL} 1290 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MS L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 1 {name=l57 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 1620 550 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 520 0 0 {name=l59 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1620 520 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {W/L 2 x 1/4: reset sink, 0.5 uA against the tracking loop, so HOLD settles just below IN} 1690 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MO1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l61 sig_type=std_logic lab=DO}
 C {lab_pin.sym} 20 810 0 1 {name=l62 sig_type=std_logic lab=SO}
 C {lab_pin.sym} -20 780 0 0 {name=l63 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 20 780 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {W/L 2/2: buffer pair, moderate inversion so its source sits low and the diode side keeps 0.1 V at 1.27 V in} 90 760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=MO2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 750 0 1 {name=l65 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 420 810 0 1 {name=l66 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 380 780 0 0 {name=l67 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 420 780 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {W/L 2/2: buffer pair, feedback side} 490 760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 780 0 0 {name=MO3 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 750 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 810 0 1 {name=l70 sig_type=std_logic lab=DO}
 C {lab_pin.sym} 780 780 0 0 {name=l71 sig_type=std_logic lab=DO}
 C {lab_pin.sym} 820 780 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {W/L 16/2: buffer mirror diode, wide for a low Vsg at 1.7 V} 890 760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 780 0 0 {name=MO4 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 750 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 810 0 1 {name=l74 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1180 780 0 0 {name=l75 sig_type=std_logic lab=DO}
 C {lab_pin.sym} 1220 780 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {W/L 16/2: buffer mirror output, sources the 2 pF column line} 1290 760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=MO5 L=4 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 750 0 1 {name=l77 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 1620 810 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 780 0 0 {name=l79 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1620 780 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {W/L 12 x 1/4: buffer tail, 3 uA, slews 2 pF at 1.5 V/us} 1690 760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MT1R L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l101 sig_type=std_logic lab=G}
+C {lab_pin.sym} 20 1070 0 1 {name=l102 sig_type=std_logic lab=SR}
+C {lab_pin.sym} -20 1040 0 0 {name=l103 sig_type=std_logic lab=VBL}
+C {lab_pin.sym} 20 1040 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1040 0 0 {name=MWI L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1010 0 1 {name=l105 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 420 1070 0 1 {name=l106 sig_type=std_logic lab=ST}
+C {lab_pin.sym} 380 1040 0 0 {name=l107 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 420 1040 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1040 0 0 {name=MWR L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1010 0 1 {name=l109 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 820 1070 0 1 {name=l110 sig_type=std_logic lab=ST}
+C {lab_pin.sym} 780 1040 0 0 {name=l111 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 820 1040 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=MPI L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1010 0 1 {name=l113 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1070 0 1 {name=l114 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 1180 1040 0 0 {name=l115 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1220 1040 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=MNI L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1010 0 1 {name=l117 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 1620 1070 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1040 0 0 {name=l119 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1620 1040 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MUI L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1330 0 1 {name=l202 sig_type=std_logic lab=SI}
+C {lab_pin.sym} -20 1300 0 0 {name=l203 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 20 1300 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {W/L 0.42/0.5: lifts the source of MT1 to VDD during reset, so MT1 is firmly off and SI never floats} 90 1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MUR L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l205 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1330 0 1 {name=l206 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 380 1300 0 0 {name=l207 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 420 1300 0 1 {name=l208 sig_type=std_logic lab=VDD}
+T {W/L 0.42/0.5: lifts the source of MT1R to VDD outside reset} 490 1280 0 0 0.25 0.25 {}

@@ -21,11 +21,4 @@ Fix
 The switch (MR, W/L 0.42/0.5) now connects HOLD to a 0.5 uA sink (MS)
 that returns the charge to VSS, and the charging device stays under the
 tracking loop during reset. HOLD settles where the loop current equals
-the sink current, about 37 mV below IN at tt, and VBL carries only gate
-loads. The VBL pin is kept in the port list but is not connected
-inside the cell.
-
-Note that the reset level now follows vsh. Eleven microseconds after a
-10 fC event the shaper tail is still 4.8 mV below its baseline, so the
-channel bench at tt with no leakage gives a reset error of -4.96 mV
-against the 5 mV limit.
+the sink current, and VBL carries only gate loads.
