@@ -27,7 +27,7 @@ def environment(name):
 
 def simulate(folder, deck, **values):
     """Fill a deck's placeholders, run it in ngspice and fail on any error in its log."""
-    text = Template((DECKS / f"{deck}.sp").read_text()).substitute(values)
+    text = Template((DECKS / f"{deck}.sp").read_text()).safe_substitute(values)
     path = folder / f"{deck}.sp"
     path.write_text(text)
     print(f"running {deck}", flush=True)
@@ -61,15 +61,16 @@ def measure(folder):
     level10 = column(table(folder, "csa_leak10", rows=1), "v(vcsa)")[0]
     parameters["shift"] = (level10 - level0) / 10e-9
 
-    # Extract the shaper with a step of the CSA's own height
-    step = CHARGE / parameters["cf"]
-    simulate(folder, "shaper_run", level=f"{parameters['vcsa0']:.6g}", step=f"{step:.6g}", **common)
-    wave = table(folder, "shaper_step")
-    parameters |= extract.shaper(*(column(wave, name) for name in ("time", "v(vin)", "v(vhp)", "v(vsh)", "v(vbl)")), START)
+    # Extract the shaper from its small-signal transfer in the front end
+    simulate(folder, "shaper_ac", **common)
+    transfer, level = table(folder, "shaper_ac"), table(folder, "shaper_op", rows=1)
+    parameters |= extract.shaper(*(column(transfer, name) for name in ("frequency", "v(xafe.vcsa)", "v(xafe.vhp)", "v(xafe.vsh)")))
+    parameters["baseline"] = float(column(level, "v(xafe.vsh)")[0] - column(level, "v(vbl)")[0])
 
     # Extract the comparator threshold
     simulate(folder, "comparator_run", **common)
-    trips = [extract.trip(column(table(folder, f"trip_{code}"), "v-sweep"), column(table(folder, f"trip_{code}"), "v(cmp)")) for code in (0, 16, 31)]
+    ramps = [table(folder, f"trip_{code}") for code in (0, 16, 31)]
+    trips = [extract.trip(column(ramp, "time"), column(ramp, "v(vsh)"), column(ramp, "v(cmp)")) for ramp in ramps]
     parameters |= extract.comparator(*trips, 0.845)
 
     # Simulate the model and the transistors at 10 fC

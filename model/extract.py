@@ -1,9 +1,9 @@
 """Model parameters from block runs"""
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import least_squares
 
-from meas.pulse import baseline, pulse
+from meas.pulse import pulse
 from meas.timing import crossings
 from meas.waves import MeasureError
 
@@ -36,40 +36,55 @@ def cr_rc(t, gain, tau_hp, tau_int):
     return gain * tau_hp / (tau_hp - tau_int) * (np.exp(-t / tau_hp) - np.exp(-t / tau_int))
 
 
-def shaper(t, vin, vhp, vsh, vbl, start):
-    """Gains and time constants of the two shaper stages from a step at the input.
+def fit_stage(frequency, ratio, shape, guess, band=(30e3, 2e6)):
+    """Fit gain and time constant of one inverting stage to a measured complex ratio over a band.
 
-    The high-pass constant comes from the decay of vhp alone, because a CR-RC response with the two
-    constants swapped differs only in its gain, so a fit of vsh alone can't tell them apart.
+    The band holds the pulse's energy. Below it the hold elements add slow high-pass corners, and
+    above it the amplifiers' own poles, neither of which moves the peak.
     """
-    step = baseline(t, vin, start + 1e-6, start + 2e-6) - baseline(t, vin, start - 1e-6, start)
-    if step <= 0:
-        raise MeasureError("the shaper input step is not positive")
-    hp_base = baseline(t, vhp, start - 1e-6, start)
-    inside = (t >= start) & (t <= start + 0.1e-6)
-    gain_hp = (hp_base - vhp[inside].min()) / step
-    if gain_hp <= 0:
-        raise MeasureError("the high-pass stage does not invert")
-    tau_hp = decay(t, 2 * hp_base - vhp, start, hp_base, window=(0.05e-6, 1.5e-6))
-    base = baseline(t, vsh, start - 1e-6, start)
-    inside = (t >= start) & (t <= start + 6e-6)
-    try:
-        (gain, tau_int), _ = curve_fit(lambda x, g, tau: cr_rc(x, g, tau_hp, tau), t[inside] - start, (vsh[inside] - base) / step,
-                                       p0=(gain_hp * 2.85, 0.9 * tau_hp), maxfev=20000)
-    except RuntimeError as error:
-        raise MeasureError(f"the CR-RC fit did not converge: {error}") from None
-    if gain <= 0 or tau_int <= 0:
-        raise MeasureError("the shaper does not invert twice")
-    return {"gain_hp": gain_hp, "gain_int": gain / gain_hp, "tau_hp": tau_hp, "tau_int": float(tau_int),
-            "baseline": base - baseline(t, vbl, start - 1e-6, start)}
+    chosen = (frequency >= band[0]) & (frequency <= band[1])
+    if chosen.sum() < 5:
+        raise MeasureError("the transfer has fewer than five points in the fitting band")
+    s = 2j * np.pi * frequency[chosen]
+
+    def residual(values):
+        gain, tau = values
+        error = (shape(s, gain, tau) - ratio[chosen]) / np.abs(ratio[chosen])
+        return np.concatenate([error.real, error.imag])
+
+    found = least_squares(residual, guess, x_scale=guess)
+    if not found.success:
+        raise MeasureError(f"the stage fit did not converge: {found.message}")
+    return tuple(float(value) for value in found.x)
 
 
-def trip(vin, out):
+def high_pass(s, gain, tau):
+    return -gain * s * tau / (1 + s * tau)
+
+
+def low_pass(s, gain, tau):
+    return -gain / (1 + s * tau)
+
+
+def shaper(frequency, vcsa, vhp, vsh):
+    """Gains and time constants of the two shaper stages from their small-signal transfers."""
+    frequency = np.asarray(frequency, float)
+    gain_hp, tau_hp = fit_stage(frequency, np.asarray(vhp) / np.asarray(vcsa), high_pass, (1.5, 0.5e-6))
+    gain_int, tau_int = fit_stage(frequency, np.asarray(vsh) / np.asarray(vhp), low_pass, (2.85, 0.5e-6))
+    if min(gain_hp, gain_int, tau_hp, tau_int) <= 0:
+        raise MeasureError("a shaper stage does not invert or has no time constant")
+    return {"gain_hp": gain_hp, "tau_hp": tau_hp, "gain_int": gain_int, "tau_int": tau_int}
+
+
+def trip(t, vin, out):
+    """Input at which the comparator switches, the mean of the rising and the falling ramp."""
     level = 0.5 * (out.min() + out.max())
-    found = crossings(vin, out, level, rising=True)
-    if len(found) != 1:
-        raise MeasureError(f"the comparator output rises {len(found)} times over its sweep")
-    return found[0]
+    if out.max() - out.min() < 0.5:
+        raise MeasureError(f"the comparator output swings only {out.max() - out.min():.3g} V over its ramps")
+    rising, falling = crossings(t, out, level, rising=True), crossings(t, out, level, rising=False)
+    if len(rising) != 1 or len(falling) != 1:
+        raise MeasureError(f"the comparator output rises {len(rising)} and falls {len(falling)} times over its ramps")
+    return 0.5 * (float(np.interp(rising[0], t, vin)) + float(np.interp(falling[0], t, vin)))
 
 
 def comparator(trip_low, trip_centre, trip_high, reference):

@@ -32,16 +32,26 @@ def test_charge_amplifier_refuses_a_falling_output():
 
 @pytest.mark.parametrize("tau_hp, tau_int", [(0.53e-6, 0.48e-6), (0.45e-6, 0.6e-6)])
 def test_shaper_fit_recovers_both_stages(tau_hp, tau_int):
-    t = np.arange(0, 15e-6, 2e-9)
-    start, step = 5e-6, 0.1
-    vin = 0.65 + np.where(t > start, step, 0.0)
-    vhp = 1.1 - 1.5 * step * np.where(t > start, np.exp(-(t - start) / tau_hp), 0.0)
-    vsh = 0.8 + step * np.where(t > start, extract.cr_rc(t - start, 4.275, tau_hp, tau_int), 0.0)
-    found = extract.shaper(t, vin, vhp, vsh, np.full_like(t, 0.8), start)
-    assert found["gain_hp"] == pytest.approx(1.5, rel=2e-2)
-    assert found["gain_hp"] * found["gain_int"] == pytest.approx(4.275, rel=1e-3)
+    frequency = np.logspace(3, 7, 81)
+    s = 2j * np.pi * frequency
+    vcsa = 1 / (s * 100e-15) * np.exp(-s * 2e-9)
+    vhp = vcsa * -1.5 * s * tau_hp / (1 + s * tau_hp)
+    vsh = vhp * -2.85 / (1 + s * tau_int)
+    found = extract.shaper(frequency, vcsa, vhp, vsh)
+    assert found["gain_hp"] == pytest.approx(1.5, rel=1e-3)
+    assert found["gain_int"] == pytest.approx(2.85, rel=1e-3)
     assert found["tau_hp"] == pytest.approx(tau_hp, rel=1e-3)
     assert found["tau_int"] == pytest.approx(tau_int, rel=1e-3)
+
+
+def test_shaper_fit_refuses_a_non_inverting_stage():
+    frequency = np.logspace(3, 7, 81)
+    s = 2j * np.pi * frequency
+    vcsa = np.ones_like(s)
+    vhp = 1.5 * s * 0.5e-6 / (1 + s * 0.5e-6)
+    vsh = vhp * -2.85 / (1 + s * 0.5e-6)
+    with pytest.raises(MeasureError):
+        extract.shaper(frequency, vcsa, vhp, vsh)
 
 
 def test_comparator_offset_and_lsb_in_both_orders():
@@ -84,3 +94,12 @@ wrdata pulse v(vsh) v(vcsa) v(hit)
     assert t[peak] - 5e-6 == pytest.approx(0.5e-6, rel=2e-2)
     assert table["v(vcsa)"].max() - table["v(vcsa)"][0] == pytest.approx(0.1, rel=5e-3)
     assert table["v(hit)"].max() > 1.7
+
+
+def test_comparator_trip_from_ramps_cancels_delay():
+    t = np.arange(0, 22e-6, 2e-9)
+    vin = np.interp(t, [0, 2e-6, 12e-6, 22e-6], [0.72, 0.72, 0.88, 0.72])
+    seen = np.interp(t - 0.2e-6, t, vin)
+    assert extract.trip(t, vin, np.where(seen > 0.803, 1.8, 0.0)) == pytest.approx(0.803, abs=2e-4)
+    with pytest.raises(MeasureError):
+        extract.trip(t, vin, np.zeros_like(t))

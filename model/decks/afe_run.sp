@@ -3,6 +3,8 @@ Argrim model comparison: front end on transistors
 .include ${netlist}
 .include ${root}/netlist/argrim_afe.spice
 .include ${root}/model/decks/fixture.spice
+cdet in 0 1p
+ileak in 0 {leak}
 .param leak=3n
 
 * Front end with a 10 fC detector pulse

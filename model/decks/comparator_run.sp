@@ -2,11 +2,11 @@ Argrim model extraction: comparator threshold
 .include ${header}
 .include ${netlist}
 .include ${root}/model/decks/fixture.spice
-.param leak=0 code=16
+.param leak=0
 
-* Comparator with the trim code set by its bits
+* Comparator with its trim bits, and an input ramp up and down across the whole trim range
 xbias vdd 0 iref ib_hp ib_int ib_cmp ib_pkd vbp_tail vbn_fold vbn_casc vref ibk vbn_filt_tail vbn_filt_fold bias
-vin vins 0 0.845
+vin vins 0 pwl(0 0.765 2u 0.765 12u 0.925 22u 0.765)
 rin vins vsh 10k
 xcmp vdd 0 vsh vth vbl cal b0 b1 b2 b3 b4 cmp ib_cmp comparator
 vb0 b0 0 0
@@ -20,20 +20,21 @@ ccmp cmp 0 5f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+save v(vsh) v(cmp) v(vdd)
 op
 let supply_now = v(vdd)
 set supply = $&supply_now
-dc vin 0.76 0.93 0.25m
-wrdata trip_16 v(cmp)
+tran 10n 22u
+wrdata trip_16 v(vsh) v(cmp)
 alter vb4 dc = 0
-dc vin 0.70 0.87 0.25m
-wrdata trip_0 v(cmp)
+tran 10n 22u
+wrdata trip_0 v(vsh) v(cmp)
 alter vb0 dc = $supply
 alter vb1 dc = $supply
 alter vb2 dc = $supply
 alter vb3 dc = $supply
 alter vb4 dc = $supply
-dc vin 0.82 0.99 0.25m
-wrdata trip_31 v(cmp)
+tran 10n 22u
+wrdata trip_31 v(vsh) v(cmp)
 .endc
 .end

@@ -2,6 +2,8 @@ Argrim model extraction: charge amplifier
 .include ${header}
 .include ${netlist}
 .include ${root}/model/decks/fixture.spice
+cdet in 0 1p
+ileak in 0 {leak}
 .param leak=3n
 
 * Charge amplifier and compensator, loaded by the shaper

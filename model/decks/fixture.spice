@@ -1,4 +1,4 @@
-* Model bench fixture: supply, references and detector
+* Model bench fixture: supply and references
 
 vdd vdd 0 {vdd}
 iref 0 iref 1u
@@ -16,5 +16,3 @@ rt2 t2 0 50
 rt3 t3 0 50
 rt4 t4 vdd 50
 rtest test vdd 50
-cdet in 0 1p
-ileak in 0 {leak}

@@ -29,7 +29,10 @@ The leaves are xschem schematics in `xschem/`. `netlist/argrim_afe.spice` joins 
 
 ## Results
 
-RESULTS_TABLE
+The rows below are the specification's limits as `signoff run` judged them. A row whose status is not met stands in `signoff/pending` with its reason. The datasheet in `doc/datasheet.md` has the pins, the power-up sequence and the plots.
+
+<!-- results begin -->
+<!-- results end -->
 
 ## Use
 

@@ -1,0 +1,69 @@
+# Argrim pixel readout channel
+
+Argrim reads one pixel of a hybrid CdZnTe gamma camera in SKY130. The detector anode connects to IN through a bump pad. Collected electrons pull charge out of IN, the charge-sensitive amplifier turns it into a step of Q/Cf on a 100 fF feedback capacitor, and a CR-RC shaper turns the step into a positive pulse on the baseline VBL, peaking about 0.5 us after the charge arrives. A comparator raises HIT while the pulse is above VTH, and a peak detector holds the pulse height on PKD_OUT until PKD_RST clears it. Detector leakage of up to 10 nA is sourced by a Krummenacher compensator, whose hold node servoes the compensating source so that the CSA output hardly moves with leakage.
+
+Each pixel calibrates its own threshold at power-up. While CAL is high the comparator compares the shaper output with VBL instead of VTH, and the calibration logic searches the 5-bit trim code that puts the comparator's trip point on the pixel's own baseline. After calibration the threshold is VTH with the offset of the comparator and of the shaper baseline removed.
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V | single supply |
+| IN | analog in | about 0.65 V | detector anode, through the bump pad |
+| TEST | analog in | 0 to VDD | a falling step of dV injects 20 fF times dV of electrons |
+| IREF | current in | 1 uA into the pin | reference current for every bias |
+| VBL | analog in | 0.8 V | baseline reference, shared by the array, gate loads only |
+| VTH | analog in | VBL plus the threshold | threshold reference, shared by the array, gate loads only |
+| CLK | digital in | 1 MHz | calibration clock |
+| RSTN | digital in | low in reset | holds the front end in reset through power-up; its rising edge starts calibration |
+| PKD_RST | digital in | high to reset | clears the peak detector |
+| HIT | digital out | | high while the shaper output is above the threshold |
+| PKD_OUT | analog out | | held peak, buffered, drives a 2 pF column line |
+| CAL_DONE | digital out | | high once calibration has finished |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.7 to 1.9 V |
+| Temperature | 0 to 70 C |
+| Detector capacitance | 1 pF |
+| Detector leakage | 0 to 10 nA |
+| Input charge | 1 to 30 fC of electrons |
+| Pixel pitch | 300 um |
+
+## Power-up and calibration
+
+Hold RSTN low while the supply ramps, and keep it low until the supply and IREF have settled. While RSTN is low the compensator runs with a boosted servo, so that it takes over the detector leakage before the CSA leaves reset, and the logic holds the trim code at 16 (the centre) with CAL low. Release RSTN away from a rising CLK edge. The calibration then runs as follows, one CLK cycle a step:
+
+| Cycle after release | Action |
+|---|---|
+| 1 | CAL is set: the comparator reference switches to VBL and the half unit is added |
+| 1 to 16 | five bits are decided from the MSB down, three cycles a bit: the trial code is set, HIT passes the two-flop synchroniser, and the bit is kept or cleared |
+| 17 | CAL is cleared |
+| 18 | CAL_DONE is set and the logic idles until the next reset |
+
+Hold PKD_RST high through power-up and calibration, and pulse it before every event whose peak you read, because the peak detector otherwise keeps the largest excursion since its last reset.
+
+## Performance
+
+<!-- results begin -->
+<!-- results end -->
+
+## Plots
+
+The plots below are drawn by `doc/plots.py` from the same sign-off run as the tables, from the schematic netlists (with the comparator core extracted).
+
+![Shaper output for 10 fC at three corners](plots/shaper_pulse.png)
+
+![Output noise density at the shaper output](plots/noise_spectrum.png)
+
+![Comparator trip point against trim code](plots/trim_transfer.png)
+
+The drawn comparator core is shown below, from the GDS that `make layout` writes.
+
+![Comparator core layout](plots/comparator_layout.png)
+
+## Limitations
+
+Every figure that misses its limit is listed with its reason in `signoff/pending`, which CI prints on every run. The equivalent noise charge is the largest of these: the DC feedback transconductor of the high-pass stage and the attenuated transconductors of the integrator add far more noise than the plan allowed, and their redesign is open.
