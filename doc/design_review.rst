@@ -21,12 +21,12 @@ The plan was reviewed before design by reviewers who had no part in it and had o
      - ENC at ff_hot with 2.0 pF, 8 nV/rtHz and a 110 e- compensator reaches 256 e- (limit 250).
      - serious
      - Input capacitance held to 1.6 pF, 20 uA in each input transistor, compensator budgeted at 138 e-.
-     - ``noise`` at every corner, which prints the largest device contributions. The input capacitance is printed by ``stab`` from an AC run with the loop open.
+     - ``noise`` at every corner, which prints the largest device contributions. The input capacitance is counted in the CSA design (1.56 pF) and is not printed by a bench yet, which ``signoff/pending`` lists.
    * - 3
      - A two-flop synchroniser with two cycles a bit makes each decision read the previous trial, so a +12 mV offset ends at code 24 instead of 18.
      - serious
      - Three cycles a bit (set, sample, use), 18 cycles in all.
-     - ``calib`` at every corner over 10 seeds. The self-checking logic bench is not built yet.
+     - ``logic``, the self-checking bench around a comparator model that answers within one cycle, over offsets across the whole range, and ``calib`` at every corner over 10 seeds.
    * - 4
      - A plain binary search leaves up to one LSB, and with 0.2 LSB of DNL that is 0.33 fC at ss_cold (limit 0.3).
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design by reviewers who had no part in it and had o
      - A quiescent CSA output at 0.45 V pushes the fold's NMOS sources out of saturation.
      - serious
      - Quiescent CSA output at 0.65 V, top of the swing at 1.1 V.
-     - ``tran``, which prints the CSA level, and ``startup``. A print of each CSA device's saturation margin is not built yet.
+     - ``tran`` at every corner, which prints the CSA level and the saturation margin of every CSA device that carries bias current, and ``startup``.
    * - 9
      - The MIM's low corner makes 15 mV/fC nominal into 17.3 mV/fC at ff_hot, 18.2 mV/fC with the rest of the spread (limit 18).
      - serious
@@ -61,12 +61,12 @@ The plan was reviewed before design by reviewers who had no part in it and had o
      - At the crossings of process against passives a weak-inversion gm-C constant moves by -19% and +27.5%, so 0.457 us becomes 0.370 us (limit 0.375).
      - serious
      - No time constant rests on R times C, and the nominal peaking time is 0.48 us.
-     - ``tran`` at the four crossings, recorded in ``runs/``. The crossings run is not made yet.
+     - ``make crossings``, which runs ``tran``, ``trim``, ``startup`` and ``stab`` at the crossings and records them in ``runs/crossings``.
    * - 11
      - A model whose CSA output is an ideal step peaks 6.9% above the transistors (limit 5).
      - serious
      - The model takes tau_f and the charge collection from a CSA run at the same corner.
-     - ``model`` at every corner. The model is not built yet.
+     - ``model`` at every corner, which takes tau_f from a 10 fC CSA run and the shaper from its small-signal transfer.
    * - 12
      - With no reset before it, the peak detector holds the power-up transient, so a later 10 fC pulse reads 15% low.
      - serious
@@ -82,3 +82,43 @@ The plan was reviewed before design by reviewers who had no part in it and had o
      - minor
      - Both shaper stages invert, so vsh rises.
      - ``tran``, whose gain is negative for an inverted pulse and so fails its row.
+
+Findings from design
+--------------------
+
+These faults were found while the first cut was integrated, and each got the same treatment as the review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Detector leakage flows during power-up. With a hard reset switch across Cf the compensator never sees it, so at the release 3 nA lands on Cf, the CSA output ramps at 31 mV/us to the rail, and the 10 fC events of ``channel`` at tt give no HIT.
+     - serious
+     - A boosted copy of the compensator pair servoes the hold node while RST is high, through a reset element that tracks the leakage, so the compensating source already carries the leakage at the release.
+     - ``channel`` at every corner with 3 nA, ``startup`` at every corner.
+   * - 16
+     - ``noise`` at tt gives 2410 e- (limit 250). The DC feedback transconductor of shaper_hp, seen through its 1:12 tap, and the attenuated transconductors of shaper_int each add more than the whole front end's budget.
+     - serious
+     - None yet. The noise power of the high-pass element falls as 1/Chp and that of the integrator as N tau / C, so the redesign needs a larger Chp with a quiet feedback element and an integrator with little attenuation, or more gain ahead of the shaper.
+     - ``noise`` at every corner, which prints the largest device contributions. The row stands in ``signoff/pending``.
+   * - 17
+     - The shaper_hp operating point has a second solution with FB near VSS, where the tap hold gates turn off and nothing pulls FB back. The noise deck's ``op`` landed there, with vsh at 0.94 V.
+     - serious
+     - A small nfet from VBL to the reference tap lifts it only in the dead state.
+     - ``tran``, ``noise`` and ``stab``, whose operating points start every corner.
+   * - 18
+     - Each peak reset dumped the held charge into VBL, which the whole array shares through 10 kohm (+27 mV after 10 fC).
+     - serious
+     - The hold node is reset into a sink, and during reset the tracking OTA compares it with VBL through a gate only.
+     - ``channel`` at every corner (peak reset check).
+   * - 19
+     - At ss_cold and 1.7 V the nfet that bypasses the CSA's fold-bias filter during reset can't pass 1.05 V, so the fold sinks start under-biased and the 10 fC events of ``channel`` give no pulse.
+     - serious
+     - A pfet in parallel makes the bypass a transmission gate.
+     - ``channel`` and ``startup`` at ss_cold.
