@@ -15,6 +15,7 @@ rpkr pkd_rst 0 50
 cdet in 0 1p
 cpad in 0 150f
 ileak in 0 {leak}
+icin 0 in dc 0 ac 0
 
 * Front end with each loop broken by a probe
 * Each probe's voltage source has its + node on the load side, and its current source drives that node.
@@ -71,5 +72,13 @@ ac dec 20 10 1g
 wrdata stab_csa_i i(vprobe_csa)
 wrdata stab_shaper_i i(vprobe_shaper)
 wrdata stab_pkd_i i(vprobe_pkd)
+
+* Input impedance with the loops closed, for the input capacitance
+alter @iprobe_csa[acmag] = 0
+alter @iprobe_shaper[acmag] = 0
+alter @iprobe_pkd[acmag] = 0
+alter @icin[acmag] = 1
+ac dec 20 10 1g
+wrdata stab_cin v(in)
 .endc
 .end

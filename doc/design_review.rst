@@ -21,7 +21,7 @@ The plan was reviewed before design by reviewers who had no part in it and had o
      - ENC at ff_hot with 2.0 pF, 8 nV/rtHz and a 110 e- compensator reaches 256 e- (limit 250).
      - serious
      - Input capacitance held to 1.6 pF, 20 uA in each input transistor, compensator budgeted at 138 e-.
-     - ``noise`` at every corner, which prints the largest device contributions. The input capacitance is counted in the CSA design (1.56 pF) and is not printed by a bench yet, which ``signoff/pending`` lists.
+     - ``noise`` at every corner, which prints the largest device contributions, and ``stab``, which prints the input capacitance (cin_pf) from the closed-loop input impedance times 1 + T.
    * - 3
      - A two-flop synchroniser with two cycles a bit makes each decision read the previous trial, so a +12 mV offset ends at code 24 instead of 18.
      - serious

@@ -1,25 +1,44 @@
 """Phase margins of the three feedback loops"""
 
+import numpy as np
+
 from .loop import phase_margin, tian
-from .waves import column, main, read_table
+from .waves import MeasureError, column, main, read_table
 
 LOOPS = ("csa", "shaper", "pkd")
+CIN_FREQUENCY = 100e3
 
 
-def margin(folder, loop):
+def loop_gain(folder, loop):
     voltage_path, current_path = folder / f"stab_{loop}_v", folder / f"stab_{loop}_i"
     voltage_run, current_run = read_table(voltage_path), read_table(current_path)
     frequency = column(voltage_run, "frequency", voltage_path)
-    gain = tian(column(voltage_run, f"v({loop}_load)", voltage_path), column(current_run, f"i(vprobe_{loop})", current_path))
-    return phase_margin(frequency, gain)
+    return frequency, tian(column(voltage_run, f"v({loop}_load)", voltage_path), column(current_run, f"i(vprobe_{loop})", current_path))
+
+
+def input_capacitance(frequency, impedance, loop_gain, at=CIN_FREQUENCY):
+    """Capacitance at the CSA input with its loop open, from the closed-loop impedance times 1 + T (Blackman)."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"the sweep does not reach {at:.3g} Hz")
+    open_loop = impedance * (1 + loop_gain)
+    admittance = np.interp(at, frequency, (1 / open_loop).imag)
+    if admittance <= 0:
+        raise MeasureError("the input admittance is not capacitive")
+    return float(admittance / (2 * np.pi * at))
 
 
 def measure(folder):
     figures = {}
     for loop in LOOPS:
-        degrees, unity = margin(folder, loop)
+        degrees, unity = phase_margin(*loop_gain(folder, loop))
         figures[f"pm_{loop}_deg"] = degrees
         figures[f"unity_{loop}_mhz"] = unity / 1e6
+
+    # Open the CSA loop on paper for its input capacitance
+    path = folder / "stab_cin"
+    table = read_table(path)
+    frequency, gain = loop_gain(folder, "csa")
+    figures["cin_pf"] = 1e12 * input_capacitance(frequency, column(table, "v(in)", path), gain)
     return figures
 
 

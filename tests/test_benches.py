@@ -129,7 +129,13 @@ def test_stab_margins(table_writer, tmp_path):
         scale = 1 / ((zi + zo) * (1 + gain * zi / (zi + zo)))
         table_writer(f"stab_{loop}_v", {"frequency": frequency, f"v({loop}_load)": (zi * scale).astype(complex)})
         table_writer(f"stab_{loop}_i", {"frequency": frequency, f"i(vprobe_{loop})": (-(zo * scale - 1)).astype(complex)})
+    # A 1.5 pF input whose CSA loop has the gain of the csa case above
+    s = 2j * np.pi * frequency
+    zo = 1e3 * (1 + s / (2 * np.pi * 1e6))
+    loop = (a / (1 + s / (2 * np.pi * 1e3))) * zi / (zi + zo)
+    table_writer("stab_cin", {"frequency": frequency, "v(in)": (1 / (s * 1.5e-12) / (1 + loop)).astype(complex)})
     figures = stab.measure(tmp_path)
+    assert figures["cin_pf"] == pytest.approx(1.5, rel=1e-3)
     assert figures["pm_pkd_deg"] < figures["pm_csa_deg"] < figures["pm_shaper_deg"]
     assert 0 < figures["pm_pkd_deg"] < 90
 
