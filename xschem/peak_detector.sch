@@ -21,11 +21,8 @@ T {W/L 2/2: buffer pair, feedback side} 490 760 0 0 0.25 0.25 {}
 T {W/L 16/2: buffer mirror diode, wide for a low Vsg at 1.7 V} 890 760 0 0 0.25 0.25 {}
 T {W/L 16/2: buffer mirror output, sources the 2 pF column line} 1290 760 0 0 0.25 0.25 {}
 T {W/L 12 x 1/4: buffer tail, 3 uA, slews 2 pF at 1.5 V/us} 1690 760 0 0 0.25 0.25 {}
-T {W/L 4/1: reset input, same as MT1, so HOLD is compared with VBL during reset through a gate only} 90 1020 0 0 0.25 0.25 {}
 T {W/L 2/0.5: tail switch of MT1, open during reset, 0.6 mV across it at 1 uA} 490 1020 0 0 0.25 0.25 {}
 T {W/L 2/0.5: tail switch of MT1R, closed during reset} 890 1020 0 0 0.25 0.25 {}
-T {W/L 0.42/0.5: RST inverter, no static current} 1290 1020 0 0 0.25 0.25 {}
-T {W/L 0.42/0.5: RST inverter} 1690 1020 0 0 0.25 0.25 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=VDD}
 C {lab_pin.sym} -600 0 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {iopin.sym} -600 40 0 0 {name=p3 lab=VSS}
@@ -50,12 +47,12 @@ C {lab_pin.sym} 20 30 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l21 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MT1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=G}
-C {lab_pin.sym} 20 290 0 1 {name=l24 sig_type=std_logic lab=SI}
+C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 20 290 0 1 {name=l24 sig_type=std_logic lab=ST}
 C {lab_pin.sym} -20 260 0 0 {name=l25 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 260 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MT2 L=1 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 230 0 1 {name=l27 sig_type=std_logic lab=DT}
+C {lab_pin.sym} 420 230 0 1 {name=l27 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 420 290 0 1 {name=l28 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 380 260 0 0 {name=l29 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 420 260 0 1 {name=l30 sig_type=std_logic lab=VSS}
@@ -123,39 +120,128 @@ C {lab_pin.sym} 1620 810 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 780 0 0 {name=l79 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1620 780 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MT1R L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l101 sig_type=std_logic lab=G}
-C {lab_pin.sym} 20 1070 0 1 {name=l102 sig_type=std_logic lab=SR}
-C {lab_pin.sym} -20 1040 0 0 {name=l103 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 20 1040 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1040 0 0 {name=MWI L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1010 0 1 {name=l105 sig_type=std_logic lab=SI}
-C {lab_pin.sym} 420 1070 0 1 {name=l106 sig_type=std_logic lab=ST}
-C {lab_pin.sym} 380 1040 0 0 {name=l107 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} 420 1040 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1040 0 0 {name=MWR L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1010 0 1 {name=l109 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 820 1070 0 1 {name=l110 sig_type=std_logic lab=ST}
-C {lab_pin.sym} 780 1040 0 0 {name=l111 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 820 1040 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1010 0 1 {name=l301 sig_type=std_logic lab=D1R}
+C {lab_pin.sym} 20 1070 0 1 {name=l302 sig_type=std_logic lab=SR}
+C {lab_pin.sym} -20 1040 0 0 {name=l303 sig_type=std_logic lab=VBL}
+C {lab_pin.sym} 20 1040 0 1 {name=l304 sig_type=std_logic lab=VSS}
+T {W/L 4/1: reset pair, VBL side, same as MT1, always biased so the VBL gate load never changes} 90 1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1040 0 0 {name=MT2R L=1 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1010 0 1 {name=l305 sig_type=std_logic lab=D2R}
+C {lab_pin.sym} 420 1070 0 1 {name=l306 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 380 1040 0 0 {name=l307 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 420 1040 0 1 {name=l308 sig_type=std_logic lab=VSS}
+T {W/L 2.8/1: reset pair, FB side, same as MT2} 490 1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1040 0 0 {name=MT5R L=4 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1010 0 1 {name=l309 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 820 1070 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 1040 0 0 {name=l311 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 820 1040 0 1 {name=l312 sig_type=std_logic lab=VSS}
+T {W/L 4 x 1/4: reset pair tail, 1 uA} 890 1020 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=MPI L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1010 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 1070 0 1 {name=l114 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} 1180 1040 0 0 {name=l115 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1220 1040 0 1 {name=l116 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=MNI L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1010 0 1 {name=l117 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} 1620 1070 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1580 1040 0 0 {name=l119 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1620 1040 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MUI L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l201 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1330 0 1 {name=l202 sig_type=std_logic lab=SI}
-C {lab_pin.sym} -20 1300 0 0 {name=l203 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} 20 1300 0 1 {name=l204 sig_type=std_logic lab=VDD}
-T {W/L 0.42/0.5: lifts the source of MT1 to VDD during reset, so MT1 is firmly off and SI never floats} 90 1280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MUR L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l205 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 1330 0 1 {name=l206 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 380 1300 0 0 {name=l207 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 420 1300 0 1 {name=l208 sig_type=std_logic lab=VDD}
-T {W/L 0.42/0.5: lifts the source of MT1R to VDD outside reset} 490 1280 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1220 1010 0 1 {name=l313 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1070 0 1 {name=l314 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 1180 1040 0 0 {name=l315 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1220 1040 0 1 {name=l316 sig_type=std_logic lab=VDD}
+T {W/L 0.42/0.5: RST inverter, no static current} 1290 1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=MNI L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1010 0 1 {name=l317 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 1620 1070 0 1 {name=l318 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1040 0 0 {name=l319 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1620 1040 0 1 {name=l320 sig_type=std_logic lab=VSS}
+T {W/L 0.42/2: RST inverter, slow to fall so the RST switches close first} 1690 1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MSA1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l321 sig_type=std_logic lab=G}
+C {lab_pin.sym} 20 1330 0 1 {name=l322 sig_type=std_logic lab=D1}
+C {lab_pin.sym} -20 1300 0 0 {name=l323 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 20 1300 0 1 {name=l324 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: joins MT1 to G outside reset, short for little channel charge} 90 1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1300 0 0 {name=MSA2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l325 sig_type=std_logic lab=GX}
+C {lab_pin.sym} 420 1330 0 1 {name=l326 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 380 1300 0 0 {name=l327 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 420 1300 0 1 {name=l328 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: parks MT1 on GX during reset} 490 1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MSA3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1270 0 1 {name=l329 sig_type=std_logic lab=DT}
+C {lab_pin.sym} 820 1330 0 1 {name=l330 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 780 1300 0 0 {name=l331 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 820 1300 0 1 {name=l332 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: joins MT2 to DT outside reset} 890 1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=MSA4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 1 {name=l333 sig_type=std_logic lab=DX}
+C {lab_pin.sym} 1220 1330 0 1 {name=l334 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1180 1300 0 0 {name=l335 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1220 1300 0 1 {name=l336 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: parks MT2 on DX during reset} 1290 1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1300 0 0 {name=MGX L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1270 0 1 {name=l337 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 1330 0 1 {name=l338 sig_type=std_logic lab=GX}
+C {lab_pin.sym} 1580 1300 0 0 {name=l339 sig_type=std_logic lab=GX}
+C {lab_pin.sym} 1620 1300 0 1 {name=l340 sig_type=std_logic lab=VDD}
+T {W/L 0.42/1: copy of MD, so a parked input drain sits where G sits} 1690 1280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MSR1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l341 sig_type=std_logic lab=G}
+C {lab_pin.sym} 20 1590 0 1 {name=l342 sig_type=std_logic lab=D1R}
+C {lab_pin.sym} -20 1560 0 0 {name=l343 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 20 1560 0 1 {name=l344 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: joins MT1R to G during reset} 90 1540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=MSR2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 1 {name=l345 sig_type=std_logic lab=GX}
+C {lab_pin.sym} 420 1590 0 1 {name=l346 sig_type=std_logic lab=D1R}
+C {lab_pin.sym} 380 1560 0 0 {name=l347 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 420 1560 0 1 {name=l348 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: parks MT1R on GX outside reset} 490 1540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1560 0 0 {name=MSR3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1530 0 1 {name=l349 sig_type=std_logic lab=DT}
+C {lab_pin.sym} 820 1590 0 1 {name=l350 sig_type=std_logic lab=D2R}
+C {lab_pin.sym} 780 1560 0 0 {name=l351 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 820 1560 0 1 {name=l352 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: joins MT2R to DT during reset} 890 1540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1560 0 0 {name=MSR4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1530 0 1 {name=l353 sig_type=std_logic lab=DX}
+C {lab_pin.sym} 1220 1590 0 1 {name=l354 sig_type=std_logic lab=D2R}
+C {lab_pin.sym} 1180 1560 0 0 {name=l355 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 1220 1560 0 1 {name=l356 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: parks MT2R on DX outside reset} 1290 1540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1560 0 0 {name=MDX L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1530 0 1 {name=l357 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 1590 0 1 {name=l358 sig_type=std_logic lab=DX}
+C {lab_pin.sym} 1580 1560 0 0 {name=l359 sig_type=std_logic lab=DX}
+C {lab_pin.sym} 1620 1560 0 1 {name=l360 sig_type=std_logic lab=VDD}
+T {W/L 1/1: copy of MT3 for the parked FB side} 1690 1540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MSR1B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l361 sig_type=std_logic lab=G}
+C {lab_pin.sym} 20 1850 0 1 {name=l362 sig_type=std_logic lab=D1R}
+C {lab_pin.sym} -20 1820 0 0 {name=l363 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 20 1820 0 1 {name=l364 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: beside MSR1, held on by RSTD so D1R never floats} 90 1800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1820 0 0 {name=MSR3B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1790 0 1 {name=l365 sig_type=std_logic lab=DT}
+C {lab_pin.sym} 420 1850 0 1 {name=l366 sig_type=std_logic lab=D2R}
+C {lab_pin.sym} 380 1820 0 0 {name=l367 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 420 1820 0 1 {name=l368 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: beside MSR3} 490 1800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1820 0 0 {name=MSA2B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1790 0 1 {name=l369 sig_type=std_logic lab=GX}
+C {lab_pin.sym} 820 1850 0 1 {name=l370 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 780 1820 0 0 {name=l371 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 820 1820 0 1 {name=l372 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: beside MSA2} 890 1800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1820 0 0 {name=MSA4B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1790 0 1 {name=l373 sig_type=std_logic lab=DX}
+C {lab_pin.sym} 1220 1850 0 1 {name=l374 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1180 1820 0 0 {name=l375 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 1220 1820 0 1 {name=l376 sig_type=std_logic lab=VSS}
+T {W/L 1/0.15: beside MSA4} 1290 1800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1820 0 0 {name=MPD L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1790 0 1 {name=l377 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 1850 0 1 {name=l378 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 1580 1820 0 0 {name=l379 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 1620 1820 0 1 {name=l380 sig_type=std_logic lab=VDD}
+T {W/L 0.42/0.5: RSTN inverter} 1690 1800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MND L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 1 {name=l381 sig_type=std_logic lab=RSTD}
+C {lab_pin.sym} 20 2110 0 1 {name=l382 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 2080 0 0 {name=l383 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 20 2080 0 1 {name=l384 sig_type=std_logic lab=VSS}
+T {W/L 0.42/2: RSTN inverter, slow to fall so RSTD outlasts RST} 90 2060 0 0 0.25 0.25 {}

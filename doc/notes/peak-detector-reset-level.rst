@@ -40,14 +40,6 @@ ss_cold     0.009 mV
 ff_hot      0.006 mV
 ==========  ================
 
-Note that the idle input device loses its channel charge at every
-reset edge, because its source is lifted to VDD. In the channel bench at
-tt, VBL rises by 18.8 mV for about 8 ns when PKD_RST falls and drops by
-12.8 mV for about 13 ns when it rises, about 4.6 fC each time. vsh
-moves by +17.6 mV and -9.1 mV at the same edges, below the 45 mV
-threshold. On a VBL line shared by the array the same charge from every
-pixel gives a step of similar size that decays with 10 kohm times the
-line capacitance, so this coupling must be reduced before the array is
-built. Shrinking MT1R to W/L 0.42/1 cut the VBL kick to 1.8 mV in a
-scratch bench, but the reset level fell to 0.63 V and the reset error
-at ss_cold grew to 15 mV.
+The source switching of this fix kicked VBL at every PKD_RST edge. The
+note peak-detector-reset-edge-kick.rst gives the numbers and the drain
+switching that replaced it.
