@@ -8,9 +8,9 @@ from .waves import MeasureError, column, main, read_table
 
 RELEASE = 60e-6
 PRE_RAMP = (20e-6, 56e-6)
-DOWN_RAMP = (85e-6, 105e-6)
-UP_RAMP = (105e-6, 125e-6)
-EVENT = 130e-6
+DOWN_RAMP = (115e-6, 135e-6)
+UP_RAMP = (135e-6, 155e-6)
+EVENT = 160e-6
 
 
 def ramp_trip(t, vth, hit, level, window, rising):

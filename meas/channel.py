@@ -8,9 +8,9 @@ from .waves import column, main, read_table
 
 RELEASE = 60e-6
 CAL_LIMIT = 100e-6
-EVENTS = {"test_1fc": (100e-6, 1), "test_10fc": (120e-6, 10), "detector_10fc": (140e-6, 10)}
-RESET_LEVEL_AT = 97e-6
-RESET_CHECK = (150e-6, 1e-6)
+EVENTS = {"test_1fc": (120e-6, 1), "test_10fc": (140e-6, 10), "detector_10fc": (160e-6, 10)}
+RESET_LEVEL_AT = 117e-6
+RESET_CHECK = (170e-6, 1e-6)
 HELD_TOLERANCE = 0.05
 RESET_TOLERANCE = 5e-3
 

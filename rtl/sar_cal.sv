@@ -11,13 +11,17 @@ module sar_cal (
     output logic       done
 );
 
-    // Steps counted in clock edges after rstn rises
+    // Wait for the front end to leave reset, then count the search steps
+    // The shaper baseline moves by up to about 12 mV at the reset release and takes some
+    // 30 us to settle, so the search starts only after SETTLE_CYCLES edges.
+    localparam logic [5:0] SETTLE_CYCLES = 6'd32;
     localparam logic [4:0] STEP_LAST_BIT = 5'd15;
     localparam logic [4:0] STEP_CAL_OFF  = 5'd16;
     localparam logic [4:0] STEP_DONE     = 5'd17;
 
     logic       hit_meta;
     logic       hit_sync;
+    logic [5:0] settle;
     logic [4:0] step;
     logic [2:0] bit_index;
     logic [1:0] phase;
@@ -40,12 +44,15 @@ module sar_cal (
     // still sits below the baseline, so the trial bit is kept.
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
+            settle    <= '0;
             step      <= '0;
             bit_index <= 3'd4;
             phase     <= '0;
             trim      <= 5'd16;
             cal       <= 1'b0;
             done      <= 1'b0;
+        end else if (settle != SETTLE_CYCLES) begin
+            settle <= settle + 6'd1;
         end else if (!done) begin
             step <= step + 5'd1;
 

@@ -10,7 +10,8 @@ module sar_cal_tb;
     localparam real OFFSET_MIN  = -75.0;
     localparam real OFFSET_MAX  = 75.0;
     localparam real OFFSET_STEP = 0.37;
-    localparam int  CAL_CYCLES  = 18;
+    localparam int  SETTLE      = 32;
+    localparam int  CAL_CYCLES  = SETTLE + 18;
 
     logic       clk = 1'b0;
     logic       rstn = 1'b0;
@@ -81,7 +82,7 @@ module sar_cal_tb;
         for (edge_count = 1; edge_count <= CAL_CYCLES + 2; edge_count++) begin
             @(posedge clk);
             #1;
-            check(cal === (edge_count >= 1 && edge_count <= 16), $sformatf("cal after edge %0d", edge_count));
+            check(cal === (edge_count >= SETTLE + 1 && edge_count <= SETTLE + 16), $sformatf("cal after edge %0d", edge_count));
             check(done === (edge_count >= CAL_CYCLES), $sformatf("done after edge %0d", edge_count));
         end
 
@@ -123,7 +124,7 @@ module sar_cal_tb;
         model_on = 1'b1;
         offset_mv = 10.0;
         #(CLOCK_NS * 0.3) rstn = 1'b1;
-        repeat (7) @(posedge clk);
+        repeat (SETTLE + 7) @(posedge clk);
         #(CLOCK_NS * 0.2) rstn = 1'b0;
         #1;
         count_unknown("after reset mid-search");

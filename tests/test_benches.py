@@ -140,39 +140,39 @@ def test_stab_margins(table_writer, tmp_path):
     assert 0 < figures["pm_pkd_deg"] < 90
 
 
-def channel_run(t, hit_times, held_scale=1.0, reset_error=0.0, done_at=80e-6):
+def channel_run(t, hit_times, held_scale=1.0, reset_error=0.0, done_at=110e-6):
     vdd = np.full_like(t, 1.8)
     hit = np.zeros_like(t)
     for start in hit_times:
         hit[(t >= start) & (t < start + 0.3e-6)] = 1.8
-    vsh = shaped(t, {100e-6: 0.01465, 120e-6: 0.1465, 140e-6: 0.1465})
+    vsh = shaped(t, {120e-6: 0.01465, 140e-6: 0.1465, 160e-6: 0.1465})
     held = np.full_like(t, 0.8)
-    for start, height in ((100e-6, 0.01465), (120e-6, 0.1465), (140e-6, 0.1465)):
+    for start, height in ((120e-6, 0.01465), (140e-6, 0.1465), (160e-6, 0.1465)):
         on = (t >= start + TAU) & (t < start + 15e-6)
         held[on] = 0.8 + held_scale * height
-    held[(t >= 150e-6)] = 0.8 + reset_error
+    held[(t >= 170e-6)] = 0.8 + reset_error
     done = np.where(t >= done_at, 1.8, 0.0)
     return {"time": t, "v(vdd)": vdd, "v(hit)": hit, "v(cal_done)": done, "v(pkd_out)": held, "v(xchan.xafe.vsh)": vsh}
 
 
 def test_channel_passes_a_good_run(table_writer, tmp_path):
-    t = np.arange(0, 160e-6, 5e-9)
-    table_writer("channel.dat", channel_run(t, [120.4e-6, 140.4e-6]))
+    t = np.arange(0, 175e-6, 5e-9)
+    table_writer("channel.dat", channel_run(t, [140.4e-6, 160.4e-6]))
     figures = channel.measure(tmp_path)
     assert figures["ok"] == 1
-    assert figures["t_cal_us"] == pytest.approx(20, abs=0.01)
+    assert figures["t_cal_us"] == pytest.approx(50, abs=0.01)
 
 
 @pytest.mark.parametrize("change", [
-    {"hit_times": [100.4e-6, 120.4e-6, 140.4e-6]},
-    {"hit_times": [120.4e-6, 121.0e-6, 140.4e-6]},
-    {"hit_times": [120.4e-6]},
-    {"hit_times": [120.4e-6, 140.4e-6], "held_scale": 0.9},
-    {"hit_times": [120.4e-6, 140.4e-6], "reset_error": 8e-3},
-    {"hit_times": [120.4e-6, 140.4e-6], "done_at": 161e-6},
+    {"hit_times": [120.4e-6, 140.4e-6, 160.4e-6]},
+    {"hit_times": [140.4e-6, 141.0e-6, 160.4e-6]},
+    {"hit_times": [140.4e-6]},
+    {"hit_times": [140.4e-6, 160.4e-6], "held_scale": 0.9},
+    {"hit_times": [140.4e-6, 160.4e-6], "reset_error": 8e-3},
+    {"hit_times": [140.4e-6, 160.4e-6], "done_at": 174e-6},
 ])
 def test_channel_fails_each_bad_run(table_writer, tmp_path, change):
-    t = np.arange(0, 160e-6, 5e-9)
+    t = np.arange(0, 175e-6, 5e-9)
     hit_times = change.pop("hit_times")
     table_writer("channel.dat", channel_run(t, hit_times, **change))
     try:
@@ -182,36 +182,36 @@ def test_channel_fails_each_bad_run(table_writer, tmp_path, change):
 
 
 def test_calib_offsets(table_writer, tmp_path):
-    t = np.arange(0, 140e-6, 5e-9)
+    t = np.arange(0, 170e-6, 5e-9)
     vbl = np.full_like(t, 0.8)
     # Trip 30 mV above VBL before and 1.0 mV above after, gain 14.65 mV/fC
-    vth = np.interp(t, [0, 20e-6, 56e-6, 85e-6, 105e-6, 125e-6, 140e-6], [0.9, 0.9, 0.7, 0.82, 0.78, 0.82, 0.845])
-    vsh = shaped(t, {130e-6: 0.1465})
+    vth = np.interp(t, [0, 20e-6, 56e-6, 60e-6, 115e-6, 135e-6, 155e-6, 170e-6], [0.9, 0.9, 0.7, 0.82, 0.82, 0.78, 0.82, 0.82])
+    vsh = shaped(t, {160e-6: 0.1465})
     before = (t < 60e-6) & (vth < 0.83)
-    after = (t > 85e-6) & (t < 125e-6) & (vth < 0.801)
+    after = (t > 115e-6) & (t < 155e-6) & (vth < 0.801)
     hit = np.where(before | after | (vsh > vth), 1.8, 0.0)
-    done = np.where(t >= 79e-6, 1.8, 0.0)
+    done = np.where(t >= 109e-6, 1.8, 0.0)
     table_writer("calib.dat", {"time": t, "v(vdd)": np.full_like(t, 1.8), "v(hit)": hit, "v(cal_done)": done,
                                "v(vth)": vth, "v(vbl)": vbl, "v(xchan.xafe.vsh)": vsh})
     figures = calib.measure(tmp_path)
     assert figures["gain_mv_fc"] == pytest.approx(14.65, rel=1e-3)
     assert figures["offset_pre_fc"] == pytest.approx(30 / 14.65, rel=2e-3)
     assert figures["offset_fc"] == pytest.approx(1.0 / 14.65, rel=1e-2)
-    assert figures["t_cal_us"] == pytest.approx(19, abs=0.01)
+    assert figures["t_cal_us"] == pytest.approx(49, abs=0.01)
 
 
 def test_power_average(table_writer, tmp_path):
-    t = np.arange(0, 100e-6, 10e-9)
+    t = np.arange(0, 125e-6, 10e-9)
     table_writer("power.dat", {"time": t, "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -71e-6),
-                               "v(cal_done)": np.where(t > 80e-6, 1.8, 0.0)})
+                               "v(cal_done)": np.where(t > 110e-6, 1.8, 0.0)})
     figures = power.measure(tmp_path)
     assert figures["p_uw"] == pytest.approx(127.8, rel=1e-6)
 
 
 def test_power_refuses_an_uncalibrated_window(table_writer, tmp_path):
-    t = np.arange(0, 100e-6, 10e-9)
+    t = np.arange(0, 125e-6, 10e-9)
     table_writer("power.dat", {"time": t, "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -71e-6),
-                               "v(cal_done)": np.where(t > 95e-6, 1.8, 0.0)})
+                               "v(cal_done)": np.where(t > 118e-6, 1.8, 0.0)})
     with pytest.raises(MeasureError):
         power.measure(tmp_path)
 
