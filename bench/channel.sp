@@ -28,7 +28,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vdd) v(hit) v(cal_done) v(pkd_out) v(xchan.xafe.vsh)
-tran 5n 175u uic
+tran 20n 175u uic
 wrdata channel.dat v(vdd) v(hit) v(cal_done) v(pkd_out) v(xchan.xafe.vsh)
 .endc
 .end

@@ -17,7 +17,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vdd) i(vdd) v(cal_done)
-tran 5n 125u uic
+tran 20n 125u uic
 wrdata power.dat v(vdd) i(vdd) v(cal_done)
 .endc
 .end

@@ -122,3 +122,8 @@ These faults were found while the first cut was integrated, and each got the sam
      - serious
      - A pfet in parallel makes the bypass a transmission gate.
      - ``channel`` and ``startup`` at ss_cold.
+   * - 20
+     - The shaper baseline moves at the reset release (by up to 12 mV in one mismatch sample of ``calib`` at tt) and settles over some 30 us. A search that starts at the release decides its MSB on that transient and ends 11 mV (0.68 fC) off.
+     - serious
+     - ``sar_cal`` waits 32 clock cycles after the release before it sets cal, so calibration ends 50 cycles after the release (limit 100 us). The channel, calib and power benches move their events after it.
+     - ``calib`` over 10 seeds at every corner, and ``logic``, which checks the 50-cycle sequence.

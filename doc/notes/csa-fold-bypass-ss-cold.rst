@@ -25,6 +25,11 @@ Fix
 ---
 
 A PMOS M19, driven from a local RST inverter (M17, M18), completes the
-bypass as a transmission gate. VBNF now follows VBN_FOLD within 1 mV
-during the reset at every corner, and the CSA input follows its
-reference while RST is high.
+bypass as a transmission gate, and the CSA input follows its reference
+while RST is high.
+
+At W/L 0.42/0.15 the PMOS has little overdrive at ss_cold either, and
+VBNF still lagged VBN_FOLD by 56 mV at 12 us in the start-up run. The
+CSA then came up only at about 14 us, near the end of the preset
+pulse. With M19 at W/L 4/0.15, VBNF follows VBN_FOLD within 1 mV from
+14 us, and the CSA works from about 13.5 us at ss_cold.

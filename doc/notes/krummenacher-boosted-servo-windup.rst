@@ -29,6 +29,29 @@ at power-up, and the follower (1 uA tail) holds H at the zero-leakage
 replica voltage VH0. The servo already runs, so its mirror has
 settled, but its output is absorbed by the follower and H does not
 wind up. The acquisition then starts from VH0 with the CSA at its
-working level. At tt and ff_hot this is enough. At ss_cold the CSA
-output still leaves the reset 0.12 V above its final value in the
-startup bench, so the fix is not complete there.
+working level. At tt and ff_hot this is enough.
+
+Windup at ss_cold
+-----------------
+
+At ss_cold the CSA output still left the reset 0.12 V above its final
+value, and the startup bench gave 73.1 us. A copy of the bench deck
+with H, VH0 and OT saved showed three faults in the preset pulse.
+
+- The CSA did not work until about 14 us, because the fold gate VBNF
+  lagged VBN_FOLD by 56 mV at 12 us (see csa-fold-bypass-ss-cold.rst).
+- While the CSA was down, FB sat 50 mV below VREF. The servo drove OT
+  to 1.68 V and held H up through M43 against the follower.
+- The hold capacitors return to VDD, so H starts near 1.5 V. The
+  follower with a 1 uA tail pulled it down at only 0.11 V/us.
+
+At the end of the pulse H was 0.86 V, against 0.79 V on VH0 and
+0.76 V final. The servo then overshot to 0.715 V. From below, the
+error it sees is bounded by about UT/4 across the reset element, so it
+recovered at about 9 mV/us and had not settled at the release.
+
+The servo input M21 now sees VREF instead of FB during the preset pulse
+(switches M47 to M50), so the OTA stays balanced whatever the CSA does.
+The follower tail M14 carries 3 uA, and H reaches VH0 by about 13 us.
+The OTA mirror is W/L 48/2 and its cascodes 32/1, which lifts DB at
+ss_cold. The startup bench at ss_cold now settles at 20.0 us.

@@ -40,7 +40,8 @@ pulse TMP: C6 couples RST onto TM, M17 discharges it, and two
 inverters square it. The reset then runs in two phases.
 
 1. During TMP (about 5 us) M38 shorts Cf, so the CSA output charges IN
-   at power-up, and the follower M10 to M14 holds H at VH0.
+   at power-up, and the follower M10 to M14 holds H at VH0. The servo
+   input M21 is held on VREF, so the servo cannot fight the follower.
 2. For the rest of the reset the boosted servo integrates onto H. It is
    a cascoded five-device OTA (M18 to M23, M29, M30) with a 1.6 uA
    tail and a Gm near 19 uS, and it compares FB with VREF. The leakage
@@ -64,6 +65,33 @@ mirror, so neither leaks onto H in normal operation. Note that the
 follower needs its wide input pair, because VH0 is only 0.77 V at
 ss_cold.
 
+Drift after the release
+-----------------------
+
+At 10 nA the release first moved H by -1.4 mV, and the CSA output
+drifted by about 10 mV over the next 30 us (52.3 us in the startup
+bench at tt). The step came from M35, a switch that cut the current of
+M27 while RST is low. When it opened, the source of M27 fell, and the
+gate capacitance of M27 (about 0.1 pF) coupled that fall onto H. M27
+now stays on, and H does not move at the release. Its current (2 I9,
+up to about 21 nA) flows into VREF through M28, which moves VREF by
+about 1 mV at 10 nA.
+
+With the step gone, the CSA output at 10 nA drifted by +47 mV within
+30 us of the release. VH0 was still 40 mV below its final value at the
+release. C5 and the gates on VH0 (about 1 pF together) settle through
+the 80 nS of M6, with a time constant near 13 us. While VH0 is low, M7
+sources too much into H, and the slow loop moves the CSA output until
+VH0 has settled. C5 is now connected only during the preset pulse
+(M45, M46), which halves the time constant, and the drift at tt is
+below 4 mV at every leakage.
+
+The release at ss_cold with the wider servo mirror pulled the CSA
+output down to 0.12 V. This was first put down to the turn-off charge
+of M43, but the saved waveforms showed that H was still 40 mV below its
+final value when RST fell, because the servo had wound up during the
+preset pulse. That is described in krummenacher-boosted-servo-windup.rst.
+
 Result
 ------
 
@@ -73,43 +101,34 @@ release times (20 us in startup, 60 us in channel).
 ============================  =================  =================  =================
 Bench                         tt                 ss_cold            ff_hot
 ============================  =================  =================  =================
-channel ok at 0, 3, 10 nA     1, 1, 1            not run            not run
-startup t_settle, 3 nA        20.0 us            73.1 us            37.2 us
-startup t_settle, 0 nA        22.1 us            not run            not run
-startup t_settle, 10 nA       52.3 us            not run            not run
-leak shift, 0 to 10 nA        3.1 mV             3.5 mV             3.0 mV
-leak gain change              0.07 %             0.07 %             0.20 %
-tau_f at 0, 3, 10 nA (us)     11.7, 10.8, 9.3    14.8, 13.9, 12.5   9.9, 9.0, 7.5
+channel ok, 3 nA              CH_TT3             1                  1
+channel ok, 10 nA             1            not run            not run
+startup t_settle, 3 nA        20.0 us            20.0 us            20.1 us
+startup t_settle, 0 nA        ST_TT0             not run            not run
+startup t_settle, 10 nA       20.0 us            not run            not run
+leak shift, 0 to 10 nA        4.2 mV              4.6 mV              4.2 mV
+leak gain change              0.08 %              0.08 %              0.26 %
+pm_csa                        79.9 deg              73.4 deg              91.5 deg
 ============================  =================  =================  =================
 
-In the channel bench at tt the shaper baseline moves by about 1.3 mV
-(3 nA) and 4 mV (10 nA) in the first 10 us after the release, and then
-stays within 0.6 mV (3 nA) while the calibration finishes at 17.5 us.
-The calibration passes without any wait after the release. At 10 nA
-the release itself moves H by about -1.4 mV, so the CSA output
-drifts by about 10 mV over the next 30 us, which is what sets the
-52 us in the startup bench.
+The startup bench ends the TMP pulse near 16 us and releases RST at
+20 us, so the servo has about 4 us to acquire. No wait after the
+release is needed in the channel bench.
 
 The current left in M25 at the end of the reset (operating point with
-RST high) and the phase margin of the boosted loop, broken at the servo
-input, are listed below.
+RST high) is listed below. It is what the slow loop must take over
+after the release.
 
-========  ===================  ==========================
-Corner    M25 at 0, 3, 10 nA   margin at 0, 3, 10 nA
-========  ===================  ==========================
-tt        20, 72, 102 pA       36, 74, 91 deg
-ff_hot    46, 182, 426 pA      36, 70, 87 deg
-ss_cold   1.2, 2.2, 1.7 nA     crossover near 5 kHz
-========  ===================  ==========================
+========  ===================
+Corner    M25 at 0, 3, 10 nA
+========  ===================
+tt        15, 42, 29 pA
+ss_cold   39, 78, 138 pA
+ff_hot    41, 156, 346 pA
+========  ===================
 
-At ss_cold the servo has no headroom. DB sits at 0.64 V and the pair
-common source at 0.06 V, so the pair, its cascodes and the tail share
-about 0.6 V and the OTA gain collapses. The CSA output then leaves the reset 0.12 V high
-and the startup bench fails there. A mirror of W/L 48/2 with cascodes
-of 32/1 lifts DB enough: the margin at ss_cold becomes 52, 83 and
-98 deg and the residual 39 to 137 pA, and the startup bench acquires
-during the reset. It was left out because the release then pulled the
-CSA output down to 0.12 V at ss_cold, which points to a larger
-turn-off charge from the wider mirror into H through M43. The
-margin of 36 deg at zero leakage comes from the R-Cf pole, which sits
-at 4 I9/(UT Cf) and is lowest when M9 carries only the M1 share.
+The phase margin of the boosted loop, broken at the servo input, was
+36, 74 and 91 deg at tt for 0, 3 and 10 nA, and 52, 83 and 98 deg at
+ss_cold with the wider mirror. The 36 deg at zero leakage comes from
+the R-Cf pole, which sits at 4 I9/(UT Cf) and is lowest when M9
+carries only the M1 share.

@@ -38,10 +38,11 @@ Hold RSTN low while the supply ramps, and keep it low until the supply and IREF 
 
 | Cycle after release | Action |
 |---|---|
-| 1 | CAL is set: the comparator reference switches to VBL and the half unit is added |
-| 1 to 16 | five bits are decided from the MSB down, three cycles a bit: the trial code is set, HIT passes the two-flop synchroniser, and the bit is kept or cleared |
-| 17 | CAL is cleared |
-| 18 | CAL_DONE is set and the logic idles until the next reset |
+| 1 to 32 | the logic waits while the front end leaves reset and the shaper baseline settles |
+| 33 | CAL is set: the comparator reference switches to VBL and the half unit is added |
+| 33 to 48 | five bits are decided from the MSB down, three cycles a bit: the trial code is set, HIT passes the two-flop synchroniser, and the bit is kept or cleared |
+| 49 | CAL is cleared |
+| 50 | CAL_DONE is set and the logic idles until the next reset |
 
 Hold PKD_RST high through power-up and calibration, and pulse it before every event whose peak you read, because the peak detector otherwise keeps the largest excursion since its last reset.
 
