@@ -101,23 +101,24 @@ release times (20 us in startup, 60 us in channel).
 ============================  =================  =================  =================
 Bench                         tt                 ss_cold            ff_hot
 ============================  =================  =================  =================
-channel ok, 3 nA              CH_TT3             1                  1
-channel ok, 10 nA             1            not run            not run
+channel ok, 3 nA              1                  1                  1
+channel ok, 10 nA             1                  not run            not run
 startup t_settle, 3 nA        20.0 us            20.0 us            20.1 us
-startup t_settle, 0 nA        ST_TT0             not run            not run
+startup t_settle, 0 nA        20.0 us            not run            not run
 startup t_settle, 10 nA       20.0 us            not run            not run
-leak shift, 0 to 10 nA        4.2 mV              4.6 mV              4.2 mV
-leak gain change              0.08 %              0.08 %              0.26 %
-pm_csa                        79.9 deg              73.4 deg              91.5 deg
+leak shift, 0 to 10 nA        4.2 mV             4.6 mV             4.2 mV
+leak gain change              0.08 %             0.08 %             0.26 %
+pm_csa                        79.9 deg           73.4 deg           91.5 deg
 ============================  =================  =================  =================
 
 The startup bench ends the TMP pulse near 16 us and releases RST at
-20 us, so the servo has about 4 us to acquire. No wait after the
-release is needed in the channel bench.
+20 us, so the servo has about 4 us to acquire. The channel bench at
+ss_cold passed before the calibration wait of 32 clock cycles was
+added to the bench, so the compensator does not need that wait.
 
-The current left in M25 at the end of the reset (operating point with
-RST high) is listed below. It is what the slow loop must take over
-after the release.
+The current left in M25 at the end of the reset (operating point of a
+scratch front end with RST high) is listed below. It is what the slow
+loop must take over after the release.
 
 ========  ===================
 Corner    M25 at 0, 3, 10 nA
