@@ -70,9 +70,9 @@ test: netlist rtl layout
 signoff: netlist rtl layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 
-# Record the 20-seed calibration run at one corner
-mc: netlist rtl
-	signoff sim $(CONFIG) calib --corner $(CORNER) --samples 20 -j $(JOBS) --out build/sim/mc-$(CORNER)
+# Record the 20-seed calibration run at one corner, failures too
+mc: netlist rtl layout
+	-signoff sim $(CONFIG) calib --corner $(CORNER) --samples 20 -j $(JOBS) --out build/sim/mc-$(CORNER)
 	python3 -m meas.record build/sim/mc-$(CORNER) runs/calib-20-seeds-$(CORNER) "make mc CORNER=$(CORNER)"
 
 # Check the behavioural model on its known answers, then against the transistors
@@ -86,8 +86,8 @@ flow:
 
 # Run the shortest benches once at the crossings of the specification's ranges, and record them
 CROSSINGS := ss_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
-crossings: netlist rtl
-	signoff sim runs/crossings.toml tran trim startup stab --corner $(CROSSINGS) -j $(JOBS) --out build/sim/crossings
+crossings: netlist rtl layout
+	-signoff sim runs/crossings.toml tran trim startup stab --corner $(CROSSINGS) -j $(JOBS) --out build/sim/crossings
 	python3 -m meas.record build/sim/crossings runs/crossings "make crossings"
 
 # Redraw the datasheet plots and results tables from the last sign-off runs

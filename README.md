@@ -36,14 +36,33 @@ The rows below are the specification's limits as `signoff run` judged them. A ro
 
 ## Use
 
-You need the tools of this machine's image (xschem, ngspice 45 with Verilator support, and `signoff`, the project's sign-off command) and Python 3 with numpy, scipy, pytest and matplotlib. `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine's image (xschem, ngspice 45 with its Verilator support, Magic, netgen, KLayout, OpenVAF, Icarus Verilog and the OpenROAD flow scripts) and Python 3 with numpy, scipy, pytest and matplotlib. You also need `signoff`, the sign-off command, which the project uses and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the design is not signed off.
 
 Set up a fresh machine and run the whole channel at the typical corner:
 
     python3 -m pip install numpy scipy pytest matplotlib && make channel
 
-Pass the tests (measurement tests, then `signoff run` on every configuration in `signoff/`):
+Pass the tests (the measurement tests, then `signoff run` on every configuration in `signoff/`):
 
     python3 -m pip install numpy scipy pytest matplotlib && make test
 
-Each bench runs alone at one corner through `signoff sim`, for example `make tran CORNER=ss_cold`. The benches are `channel`, `tran`, `noise`, `leak`, `calib`, `trim`, `power`, `stab`, `startup` and `pkd_lin`, and `TEMP`, `SEED` and `SAMPLES` can be given where they apply. Results land in `build/sim/BENCH-CORNER/`.
+`make` netlists the leaf schematics into `build/xschem`, builds the calibration logic for d_cosim into `build/rtl` and draws the comparator core into `build/layout`. Each bench runs alone at one corner through `signoff sim`, for example `make tran CORNER=ss_cold`. The benches are `channel`, `tran`, `noise`, `leak`, `calib`, `trim`, `power`, `stab`, `startup`, `pkd_lin`, `model` and `logic`, and `TEMP`, `SEED` and `SAMPLES` can be given where they apply. Results land in `build/sim/BENCH-CORNER/`.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the comparator core with Magic (`layout/comparator.tcl`) |
+| `make flow` | places and routes `sar_cal` with the stock OpenROAD flow (`flow/run.sh`) |
+| `make model-check` | checks the Verilog-A model against known answers, then against the transistors |
+| `make mc CORNER=tt` | runs the calibration over 20 mismatch seeds and records it in `runs/` |
+| `make crossings` | runs the shortest benches at the crossings of the specification's ranges and records them in `runs/crossings` |
+| `make datasheet` | redraws the plots and the results tables from the last sign-off runs |
+
+The calib deck, the longest, took 89 s of CPU on one ngspice thread at tt (measured with `/usr/bin/time` while other simulations ran on the machine). A whole `make test` on 8 cores takes about half an hour.
+
+The symbols in `xschem/*.sym` were made from the schematics by `make symbols` (xschem's make_symbol). The results tables in this file and in `doc/datasheet.md` are written by `doc/results.py`, and the plots by `doc/plots.py`.
+
+## Documents
+
+`doc/datasheet.md` is the datasheet. `doc/design_review.rst` keeps the review table of the plan and of the faults found in design, each with the bench or run that covers it. `doc/notes/` holds a short note for each design failure met on the way, with its cause and fix.
