@@ -12,7 +12,7 @@ rth refs vth 10k
 rbl refs vbl 10k
 * Input ramps up and down across the whole trim range at each code
 * A ramp in a transient is used because every point of a DC sweep needed gmin stepping here.
-vin ins 0 pwl(0 0.72 2u 0.72 12u 0.88 22u 0.72)
+vin ins 0 pwl(0 0.69 2u 0.69 13u 0.91 24u 0.69)
 rin ins in 10k
 
 * Controls through 50 ohm
@@ -45,13 +45,13 @@ set supply = $&supply_now
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $code
   reset
-  tran 10n 22u
+  tran 10n 24u
   wrdata trip_$code v(in) v(out)
 end
 alterparam code = 16
 reset
 alter vcal dc = $supply
-tran 10n 22u
+tran 10n 24u
 wrdata trip_cal v(in) v(out)
 .endc
 .end

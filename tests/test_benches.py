@@ -92,10 +92,10 @@ def test_pkd_linearity(table_writer, tmp_path):
 
 def trip_tables(table_writer, lsb=3.9e-3, centre=0.8, dnl_at=None, delay=0.2e-6):
     """Ramps up and down across each code's trip, with a comparator that answers after a delay."""
-    t = np.arange(0, 22e-6, 2e-9)
+    t = np.arange(0, 24e-6, 2e-9)
 
     def ramp_table(name, trip, expected):
-        vin = np.interp(t, [0, 2e-6, 12e-6, 22e-6], [0.72, 0.72, 0.88, 0.72])
+        vin = np.interp(t, [0, 2e-6, 13e-6, 24e-6], [0.69, 0.69, 0.91, 0.69])
         seen = np.interp(t - delay, t, vin)
         table_writer(name, {"time": t, "v(in)": vin, "v(out)": np.where(seen > trip, 1.8, 0.0)})
 
