@@ -127,3 +127,8 @@ These faults were found while the first cut was integrated, and each got the sam
      - serious
      - ``sar_cal`` waits 32 clock cycles after the release before it sets cal, so calibration ends 50 cycles after the release (limit 100 us). The channel, calib and power benches move their events after it.
      - ``calib`` over 10 seeds at every corner, and ``logic``, which checks the 50-cycle sequence.
+   * - 21
+     - The CSA's tail is 52 units of one bias diode and each fold 28 units of another, which leaves about 1 uA between the tail and the two folds at tt. In 5 of the 30 mismatch samples of ``calib`` (seeds 6 and 9) the tail exceeds the folds, the CSA locks with its fold nodes at the tail voltage, and the front end never leaves reset properly.
+     - serious
+     - None yet. A 46-unit tail starts every failing sample but slows the ss_cold start-up to 66 us, so the change waits for the compensator's servo to sense IN instead of VREF.
+     - ``calib`` over 10 seeds at every corner, and ``make mc``, recorded in ``runs/calib-20-seeds-tt``. The rows stand in ``signoff/pending``.

@@ -1,7 +1,7 @@
 """Datasheet plots from a sign-off run
 
 Writes the PNG files in doc/plots from the run folders that `signoff run` leaves in
-build/signoff/argrim/spec. Each plot names the run and says that it is from the schematic.
+build/signoff/argrim/spec. Each plot names the run and says which netlists it comes from.
 """
 
 import subprocess
@@ -23,7 +23,7 @@ OUT = ROOT / "doc" / "plots"
 
 def source_note(run):
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return f"schematic, signoff run at commit {revision} ({run.relative_to(ROOT)})"
+    return f"schematic netlists, comparator core extracted; signoff run at commit {revision} ({run.relative_to(ROOT)})"
 
 
 def shaper_pulses(run):

@@ -49,6 +49,42 @@ Hold PKD_RST high through power-up and calibration, and pulse it before every ev
 ## Performance
 
 <!-- results begin -->
+These tables were written by `doc/results.py` from the `signoff run` of each configuration at commit ab448b4.
+
+Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, with the comparator core extracted from its layout.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole channel from power-up: calibrates, hits above threshold only, holds and resets the peak (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Whole channel from power-up: calibrates, hits above threshold only, holds and resets the peak (every corner) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Equivalent noise charge, 1 pF detector, 3 nA leakage, from .noise on the transistors | at most 250 | 2568.1 | e- | ff_hot | 2422.4 | 2568.1 | missed on the schematic |
+| Charge gain at the shaper output, 15 mV/fC +-20% | at least 12, at most 18 | 17.338 | mV/fC | ff_hot | 14.091 | 17.338 | met on the schematic |
+| Peaking time at the shaper output, 0.5 us +-25% | at least 0.375, at most 0.625 | 0.55578 | us | ss_cold | 0.47473 | 0.55578 | met on the schematic |
+| CSA output DC shift as leakage steps from 0 to 10 nA | at most 150 | 4.6318 | mV | ss_cold | 4.1824 | 4.6318 | met on the schematic |
+| Charge gain change as leakage steps from 0 to 10 nA | at most 5 | 0.26081 | % | ff_hot | 0.076169 | 0.26081 | met on the schematic |
+| Input-referred threshold offset after calibration, worst seed, extracted comparator core | at most 0.3 |  | fC |  |  |  | not measured |
+| Input-referred threshold offset before trim (reported) | no limit |  | fC |  |  |  | not measured (stretch) |
+| Calibration finished after reset release | at most 100 |  | us |  |  |  | not measured |
+| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV) | at least 50 | 62.349 | mV | tt | 62.349 | 62.969 | met on the schematic |
+| Supply power, idle after calibration | at most 160 | 145.31 | uW | tt | 145.31 | 145.31 | met on the schematic |
+| Peak-detector output, largest deviation from the straight line over 1 to 30 fC, in % of the 30 fC output | at most 1 | 0.3397 | % | tt | 0.3397 | 0.3397 | met on the schematic (stretch) |
+| Equivalent noise charge under the binding conditions, stretch | at most 220 | 2568.1 | e- | ff_hot | 2422.4 | 2568.1 | missed on the schematic (stretch) |
+| Phase margin of the charge amplifier loop with the 1 pF detector | at least 45 | 73.398 | deg | ss_cold | 73.398 | 91.524 | met on the schematic |
+| Phase margin of the shaper's high-pass amplifier loop | at least 45 | 53.08 | deg | ff_hot | 53.08 | 56.851 | met on the schematic |
+| Phase margin of the peak detector's tracking loop | at least 45 | 58.751 | deg | ff_hot | 58.751 | 62.751 | met on the schematic |
+| From the supply ramp to bias currents within 5% and CSA output and shaper baseline within 5 mV of their final values | at most 50 | 20.069 | us | ff_hot | 20.029 | 20.069 | met on the schematic |
+| Verilog-A model against the transistors, shaper peak amplitude at 10 fC | at most 5 | 3.2486 | % | tt | 3.0821 | 3.2486 | met on the schematic |
+| Self-checking bench of the calibration logic around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 4.384 | ns | tt | 4.384 | 4.384 | met |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.164 | ns | tt | 0.164 | 0.164 | met |
+
+Comparator core (`signoff/comparator.toml`): extracted from its layout.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV), on the extracted core | at least 50 | 62.344 | mV | tt | 62.344 | 62.964 | met |
 <!-- results end -->
 
 ## Plots
