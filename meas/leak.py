@@ -1,24 +1,11 @@
 """CSA shift and gain change with leakage, and the CSA decay time"""
 
-import numpy as np
-
 from .pulse import baseline, gain_mv_fc, pulse
-from .waves import MeasureError, column, main, read_table
+from .timing import decay_time
+from .waves import column, main, read_table
 
 START = 5e-6
 LEVELS = {0: "leak0.dat", 3: "leak3.dat", 10: "leak10.dat"}
-
-
-def decay_time(t, v, start, base):
-    """Time constant of the CSA's return, from a straight-line fit of log(v - base) 2 to 12 us after the pulse."""
-    inside = (t >= start + 2e-6) & (t <= start + 12e-6)
-    excess = v[inside] - base
-    if inside.sum() < 5 or np.any(excess <= 0):
-        raise MeasureError("the CSA output does not decay towards its baseline after the pulse")
-    slope = np.polyfit(t[inside], np.log(excess), 1)[0]
-    if slope >= 0:
-        raise MeasureError("the CSA output grows after the pulse")
-    return -1 / slope
 
 
 def measure(folder):

@@ -48,3 +48,16 @@ def trip_point(t, ramp, output, level, ramp_from, ramp_to):
     if not found:
         raise MeasureError(f"the output does not switch during the ramp from {ramp_from:.3g} s to {ramp_to:.3g} s")
     return value_at(t, ramp, min(found)[0])
+
+
+def decay_time(t, v, start, base, window=(2e-6, 12e-6)):
+    """Time constant of an exponential return to base, from a straight-line fit of log(v - base) over a window after start."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    inside = (t >= start + window[0]) & (t <= start + window[1])
+    excess = v[inside] - base
+    if inside.sum() < 5 or np.any(excess <= 0):
+        raise MeasureError("the waveform does not decay towards its baseline")
+    slope = np.polyfit(t[inside], np.log(excess), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the waveform grows instead of decaying")
+    return float(-1 / slope)

@@ -4,20 +4,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from meas.pulse import pulse
-from meas.timing import crossings
+from meas.timing import crossings, decay_time
 from meas.waves import MeasureError
-
-
-def decay(t, v, start, base, window=(2e-6, 12e-6)):
-    """Time constant of an exponential return to base, fitted over a window after start."""
-    inside = (t >= start + window[0]) & (t <= start + window[1])
-    excess = v[inside] - base
-    if inside.sum() < 5 or np.any(excess <= 0):
-        raise MeasureError("the waveform does not decay towards its baseline")
-    slope = np.polyfit(t[inside], np.log(excess), 1)[0]
-    if slope >= 0:
-        raise MeasureError("the waveform grows instead of decaying")
-    return float(-1 / slope)
 
 
 def charge_amplifier(t, vcsa, start, charge):
@@ -25,7 +13,7 @@ def charge_amplifier(t, vcsa, start, charge):
     base, height, _ = pulse(t, vcsa, start, start + 5e-6)
     if height <= 0:
         raise MeasureError("the CSA output does not rise for collected electrons")
-    return {"vcsa0": base, "cf": charge / height, "tau_f": decay(t, vcsa, start, base)}
+    return {"vcsa0": base, "cf": charge / height, "tau_f": decay_time(t, vcsa, start, base)}
 
 
 def cr_rc(t, gain, tau_hp, tau_int):
