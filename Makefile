@@ -63,16 +63,26 @@ $(BENCHES): netlist rtl layout
 # Measurement tests, then the whole sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Stamp each run with the commit and changes of the tree it ran on; signoff empties its folder first
+SIGNOFF_ALL = for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  python3 -m meas.source build/stamp/$$name || exit 1; \
+	  echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; \
+	  cp build/stamp/$$name/source.txt build/signoff/$$name/; \
+	done
+
 test: netlist rtl layout
 	python3 -m pytest -q tests
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+	@$(SIGNOFF_ALL)
 
 signoff: netlist rtl layout
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+	@$(SIGNOFF_ALL)
 
 # Record the 20-seed calibration run at one corner, failures too
 mc: netlist rtl layout
+	python3 -m meas.source build/stamp/mc-$(CORNER)
 	-signoff sim $(CONFIG) calib --corner $(CORNER) --samples 20 -j $(JOBS) --out build/sim/mc-$(CORNER)
+	cp build/stamp/mc-$(CORNER)/source.txt build/sim/mc-$(CORNER)/
 	python3 -m meas.record build/sim/mc-$(CORNER) runs/calib-20-seeds-$(CORNER) "make mc CORNER=$(CORNER)"
 
 # Check the behavioural model on its known answers, then against the transistors
@@ -87,7 +97,9 @@ flow:
 # Run the shortest benches once at the crossings of the specification's ranges, and record them
 CROSSINGS := ss_cold,ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
 crossings: netlist rtl layout
+	python3 -m meas.source build/stamp/crossings
 	-signoff sim runs/crossings.toml tran trim startup stab --corner $(CROSSINGS) -j $(JOBS) --out build/sim/crossings
+	cp build/stamp/crossings/source.txt build/sim/crossings/
 	python3 -m meas.record build/sim/crossings runs/crossings "make crossings"
 
 # Redraw the datasheet plots and results tables from the last sign-off runs

@@ -7,7 +7,7 @@ Argrim supply power idle after calibration
 * Threshold 45 mV above the baseline, peak detector released after calibration
 vths vths 0 {0.8 + 45m}
 rth vths vth 10k
-vpkr pkrs 0 pwl(0 0 10u {vdd} 112u {vdd} 112.005u 0)
+vpkr pkrs 0 pwl(0 0 10u {vdd} 144u {vdd} 144.005u 0)
 rpkr pkrs pkd_rst 50
 vtest tests 0 pwl(0 0 10u {vdd})
 rtest tests test 50
@@ -17,7 +17,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vdd) i(vdd) v(cal_done)
-tran 20n 125u uic
+tran 20n 157u uic
 wrdata power.dat v(vdd) i(vdd) v(cal_done)
 .endc
 .end

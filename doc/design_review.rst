@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and had only the requirements and the plan. Each finding below names a failing case that they worked by hand, the fix that the plan now carries, and the bench or run of this project that covers it. A row whose bench is not built yet says so, and its part stands in ``signoff/pending``.
+The plan was reviewed before design against the requirements alone. Each finding below names a failing case that was worked through the plan step by step without simulation, the fix that the plan now carries, and the bench or run of this project that covers it. A row whose bench is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

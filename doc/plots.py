@@ -4,7 +4,6 @@ Writes the PNG files in doc/plots from the run folders that `signoff run` leaves
 build/signoff/argrim/spec. Each plot names the run and says which netlists it comes from.
 """
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from meas.source import commit_of  # noqa: E402
 from meas.waves import MeasureError, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,7 +22,7 @@ OUT = ROOT / "doc" / "plots"
 
 
 def source_note(run):
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    revision = commit_of(run.parent)
     return f"schematic netlists, comparator core extracted; signoff run at commit {revision} ({run.relative_to(ROOT)})"
 
 

@@ -4,11 +4,14 @@ Rewrites the part of each file between the results markers with the tables that 
 left in build/signoff/CONFIG/spec/table.md, and names the commit that they came from.
 """
 
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from meas.source import commit_of  # noqa: E402
+from meas.waves import MeasureError  # noqa: E402
+
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 CONFIGS = {
     "argrim": "Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, with the comparator core extracted from its layout",
@@ -17,18 +20,25 @@ CONFIGS = {
 
 
 def section():
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    runs = {name: ROOT / "build" / "signoff" / name for name in CONFIGS}
+    commits = {name: commit_of(folder) for name, folder in runs.items()}
+    if len(set(commits.values())) != 1:
+        raise MeasureError(f"the sign-off runs come from different commits: {commits}")
+    revision = next(iter(commits.values()))
     parts = [BEGIN, f"These tables were written by `doc/results.py` from the `signoff run` of each configuration at commit {revision}."]
     for name, title in CONFIGS.items():
-        table = ROOT / "build" / "signoff" / name / "spec" / "table.md"
+        table = runs[name] / "spec" / "table.md"
         if not table.is_file():
-            raise SystemExit(f"Error: {table} is missing; run make signoff first")
+            raise MeasureError(f"{table} is missing; run make signoff first")
         parts += ["", f"{title}.", "", table.read_text().strip()]
     return "\n".join(parts + [END])
 
 
 def main():
-    text = section()
+    try:
+        text = section()
+    except MeasureError as error:
+        raise SystemExit(f"Error: {error}") from None
     for path in (ROOT / "README.md", ROOT / "doc" / "datasheet.md"):
         body = path.read_text()
         if BEGIN not in body or END not in body:

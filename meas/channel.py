@@ -2,21 +2,27 @@
 
 import numpy as np
 
-from .pulse import pulse
+from .pulse import checked_gain_mv_fc, pulse
 from .timing import crossings, first_crossing, value_at
 from .waves import column, main, read_table
 
 RELEASE = 60e-6
 CAL_LIMIT = 100e-6
-EVENTS = {"test_1fc": (120e-6, 1), "test_10fc": (140e-6, 10), "detector_10fc": (160e-6, 10)}
-RESET_LEVEL_AT = 117e-6
-RESET_CHECK = (170e-6, 1e-6)
+EVENTS = {"test_1fc": (152e-6, 1), "test_10fc": (172e-6, 10), "detector_10fc": (192e-6, 10)}
+EVENT_WINDOW = 10e-6
+PKD_RELEASES = (150e-6, 168e-6, 188e-6, 204e-6)
+RESET_LEVEL_AT = 149e-6
+RESET_CHECK = (202e-6, 1e-6)
 HELD_TOLERANCE = 0.05
 RESET_TOLERANCE = 5e-3
+PEDESTAL_AFTER = 1e-6
 
 
-def hits(t, hit, level, start, stop):
-    return [time for time in crossings(t, hit, level, rising=True) if start <= time <= stop]
+def stray_hits(rises, events):
+    """Rising HIT edges outside the windows of the events that should fire, and the count inside each."""
+    inside = {name: [time for time in rises if start <= time <= start + EVENT_WINDOW] for name, (start, _) in events.items()}
+    expected = {time for name, (_, charge) in events.items() if charge >= 10 for time in inside[name]}
+    return [time for time in rises if time not in expected], {name: len(times) for name, times in inside.items()}
 
 
 def measure(folder):
@@ -32,23 +38,36 @@ def measure(folder):
     figures["t_cal_us"] = 1e6 * (finished - RELEASE)
     passed.append(finished - RELEASE <= CAL_LIMIT)
 
-    # Check hits and held peaks of each event
+    # Check every HIT after calibration: one for each 10 fC event and none elsewhere
+    rises = [time for time in crossings(t, hit, level, rising=True) if time > finished]
+    stray, counts = stray_hits(rises, EVENTS)
+    for name, (_, charge) in EVENTS.items():
+        figures[f"hits_{name}"] = counts[name]
+        passed.append(counts[name] == (1 if charge >= 10 else 0))
+    figures["hits_elsewhere"] = len(stray)
+    passed.append(not stray)
+
+    # Check the held peak of each 10 fC event
     for name, (start, charge) in EVENTS.items():
-        count = len(hits(t, hit, level, start, start + 10e-6))
-        figures[f"hits_{name}"] = count
-        passed.append(count == (1 if charge >= 10 else 0))
         if charge >= 10:
             _, peak, _ = pulse(t, vsh, start, start + 5e-6)
+            checked_gain_mv_fc(peak, charge, f"{name} event at the shaper")
             step = value_at(t, held, start + 5e-6) - value_at(t, held, start - 0.1e-6)
             figures[f"held_error_{name}_pct"] = 100 * (step - peak) / peak
             passed.append(abs(step - peak) <= HELD_TOLERANCE * abs(peak))
 
-    # Check the peak reset
+    # Check the peak reset against the level held through power-up
     reset_level = value_at(t, held, RESET_LEVEL_AT)
     start, within = RESET_CHECK
     error = value_at(t, held, start + within) - reset_level
     figures["pkd_reset_error_mv"] = 1e3 * error
     passed.append(abs(error) <= RESET_TOLERANCE)
+
+    # Check that each reset release leaves no pedestal
+    pedestals = [value_at(t, held, release + PEDESTAL_AFTER) - value_at(t, held, release - 0.1e-6) for release in PKD_RELEASES]
+    worst = max(pedestals, key=abs)
+    figures["pkd_pedestal_mv"] = 1e3 * worst
+    passed.append(abs(worst) <= RESET_TOLERANCE)
 
     figures["ok"] = 1.0 if all(passed) else 0.0
     return figures

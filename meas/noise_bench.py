@@ -3,7 +3,7 @@
 import re
 
 from .noise import enc_electrons
-from .pulse import ELECTRONS_PER_FC, gain_mv_fc, pulse
+from .pulse import ELECTRONS_PER_FC, checked_gain_mv_fc, pulse
 from .waves import MeasureError, column, main, read_table
 
 CONTRIBUTION = re.compile(r"^onoise_total(?:\.m\.|_)(\S+) = (\S+)$")
@@ -34,7 +34,7 @@ def measure(folder):
     spectrum_path, pulse_path = folder / "noise.dat", folder / "pulse.dat"
     spectrum, wave = read_table(spectrum_path), read_table(pulse_path)
     _, height, _ = pulse(column(wave, "time", pulse_path), column(wave, "v(xafe.vsh)", pulse_path), 5e-6, 15e-6)
-    gain = gain_mv_fc(height, 1.0)
+    gain = checked_gain_mv_fc(height, 1.0, "pulse")
     enc = enc_electrons(column(spectrum, "frequency", spectrum_path), column(spectrum, "onoise_spectrum", spectrum_path), gain)
 
     # List the largest device contributions

@@ -5,7 +5,7 @@ import numpy as np
 from .timing import first_crossing
 from .waves import MeasureError, column, main, read_table
 
-WINDOW = (115e-6, 125e-6)
+WINDOW = (147e-6, 157e-6)
 
 
 def average(t, values, start, stop):

@@ -6,6 +6,10 @@ from .waves import MeasureError
 
 ELECTRONS_PER_FC = 6241.509074
 
+# Half the gain row's lower limit. A pulse below it is missing, inverted or so small that no offset,
+# held step or gain ratio taken from it means anything.
+GAIN_FLOOR_MV_FC = 6.0
+
 
 def window(t, v, start, stop, what="window"):
     inside = (t >= start) & (t <= stop)
@@ -40,6 +44,22 @@ def gain_mv_fc(height_v, charge_fc):
     if charge_fc == 0:
         raise MeasureError("the injected charge is zero")
     return 1e3 * height_v / charge_fc
+
+
+def checked_gain_mv_fc(height_v, charge_fc, what="pulse"):
+    """Gain of a test pulse, refused when the pulse is missing, inverted or far below the gain row."""
+    gain = gain_mv_fc(height_v, charge_fc)
+    if gain < GAIN_FLOOR_MV_FC:
+        raise MeasureError(f"the {charge_fc:g} fC {what} gives {gain:.3g} mV/fC, below {GAIN_FLOOR_MV_FC:g} mV/fC: "
+                           "the pulse is missing, inverted or far too small")
+    return gain
+
+
+def change_pct(value, reference):
+    """Size of the change from a positive reference, in %, whichever way it goes."""
+    if reference <= 0:
+        raise MeasureError(f"the reference {reference:.3g} is not positive")
+    return float(100 * abs(value - reference) / reference)
 
 
 def linearity_pct(charges, heights):

@@ -3,22 +3,38 @@
 import csv
 import re
 import shutil
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
+from .source import ROOT, commit_of
 from .waves import MeasureError
 
+CELL_TITLE = re.compile(r"^\* (\w+)(, extracted by Magic)?$")
 
-def record(source, target, command):
+
+def netlists(spec):
+    """Each cell that the runs simulated, as schematic or extracted, from the cell files beside the decks."""
+    kinds = {}
+    for path in sorted(spec.glob("*/*/cells.spice")):
+        for line in path.read_text(errors="replace").splitlines():
+            match = CELL_TITLE.match(line.strip())
+            if match and not match[1].startswith("sky130_"):
+                kinds.setdefault(match[1], "extracted from its layout" if match[2] else "schematic")
+    if not kinds:
+        raise MeasureError(f"no cells.spice under {spec} names a cell, so the netlists of the run are unknown")
+    return kinds
+
+
+def record(source, target, command, root=ROOT):
     source, target = Path(source), Path(target)
     spec = source / "spec"
     for name in ("table.md", "values.csv"):
         if not (spec / name).is_file():
             raise MeasureError(f"{spec / name} is missing; the run did not finish")
-    with open(spec / "values.csv") as stream:
-        netlists = sorted({row["netlist"] for row in csv.DictReader(stream)})
+    revision = commit_of(source, root)
+    cells = netlists(spec)
+    described = "; ".join(f"{name} {kind}" for name, kind in sorted(cells.items()))
     target.mkdir(parents=True, exist_ok=True)
     for name in ("table.md", "values.csv"):
         shutil.copy(spec / name, target / name)
@@ -36,12 +52,11 @@ def record(source, target, command):
         errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.startswith("Error")]
         if errors:
             failures.append(f"- `{log.parent.parent.name}` at `{log.parent.name}`: {errors[0]}")
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
     when = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     (target / "README.md").write_text(
         f"# {target.name}\n\n"
         f"Recorded by `{command}` at commit {revision}, {when}, with `meas/record.py`, which copied the tables beside this one "
-        f"from `{source}/spec` and collected every run's printed figures into `figures.csv`. The netlists were: {', '.join(netlists)}.\n\n" + (spec / "table.md").read_text()
+        f"from `{source}/spec` and collected every run's printed figures into `figures.csv`. The cells were simulated as: {described}.\n\n" + (spec / "table.md").read_text()
         + ("\nRuns that gave no value:\n\n" + "\n".join(failures) + "\n" if failures else ""))
     print(f"recorded {source} in {target}")
 

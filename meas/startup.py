@@ -1,9 +1,19 @@
 """Front-end settling after the supply ramp"""
 
+import numpy as np
+
 from .timing import settle_time
-from .waves import column, main, read_table
+from .waves import MeasureError, column, main, read_table
 
 FINAL_FROM = 90e-6
+
+# Working ranges of the settled front end. The supply current is about 80 uA at tt, the CSA output
+# rests near 0.65 V and moves up with leakage, and the shaper holds its baseline at VBL (0.8 V).
+WORKING = {
+    "supply_current": (40e-6, 130e-6, "A"),
+    "vcsa": (0.5, 0.9, "V"),
+    "vsh": (0.75, 0.85, "V"),
+}
 
 
 def latest(times):
@@ -12,18 +22,39 @@ def latest(times):
     return name, times[name]
 
 
+def final_value(t, v, name):
+    """Mean over the final window, refused outside the signal's working range."""
+    low, high, unit = WORKING[name]
+    final = float(np.mean(v[t >= FINAL_FROM]))
+    if not low <= final <= high:
+        raise MeasureError(f"{name} settles at {final:.4g} {unit}, outside its working range {low:.3g} to {high:.3g} {unit}")
+    return final
+
+
 def measure(folder):
     path = folder / "startup.dat"
     table = read_table(path)
     t = column(table, "time", path)
-    times = {
-        "supply_current": settle_time(t, -column(table, "i(vdd)", path), 0.05, FINAL_FROM, relative=True),
-        "vcsa": settle_time(t, column(table, "v(xafe.vcsa)", path), 5e-3, FINAL_FROM),
-        "vsh": settle_time(t, column(table, "v(xafe.vsh)", path), 5e-3, FINAL_FROM),
+    signals = {
+        "supply_current": -column(table, "i(vdd)", path),
+        "vcsa": column(table, "v(xafe.vcsa)", path),
+        "vsh": column(table, "v(xafe.vsh)", path),
     }
-    figures = {f"settle_{name}_us": 1e6 * time for name, time in times.items()}
+    figures = {}
+
+    # Check the final state before timing it
+    for name, values in signals.items():
+        figures[f"final_{name}"] = final_value(t, values, name)
+
+    times = {
+        "supply_current": settle_time(t, signals["supply_current"], 0.05, FINAL_FROM, relative=True),
+        "vcsa": settle_time(t, signals["vcsa"], 5e-3, FINAL_FROM),
+        "vsh": settle_time(t, signals["vsh"], 5e-3, FINAL_FROM),
+    }
+    figures.update({f"settle_{name}_us": 1e6 * time for name, time in times.items()})
     name, time = latest(times)
     print(f"last to settle: {name}")
+    figures["final_supply_current_ua"] = 1e6 * figures.pop("final_supply_current")
     figures["t_settle_us"] = 1e6 * time
     return figures
 

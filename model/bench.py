@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 from string import Template
 
-from meas.pulse import pulse
+from meas.pulse import change_pct, checked_gain_mv_fc, pulse
 from meas.waves import MeasureError, column, main, read_table
 
 from . import extract
@@ -81,12 +81,11 @@ def measure(folder):
     model_wave, transistor_wave = table(folder, "model_pulse"), table(folder, "afe_pulse")
     _, model_peak, _ = pulse(column(model_wave, "time"), column(model_wave, "v(vsh)"), START, START + 5e-6)
     _, transistor_peak, _ = pulse(column(transistor_wave, "time"), column(transistor_wave, "v(xafe.vsh)"), START, START + 5e-6)
-    if transistor_peak <= 0:
-        raise MeasureError("the transistor shaper output does not rise at 10 fC")
+    checked_gain_mv_fc(transistor_peak, 10.0, "transistor pulse")
 
     figures = {f"model_{name}": value for name, value in parameters.items()}
     figures |= {"model_peak_mv": 1e3 * model_peak, "transistor_peak_mv": 1e3 * transistor_peak,
-                "peak_err_pct": 100 * abs(model_peak - transistor_peak) / transistor_peak}
+                "peak_err_pct": change_pct(model_peak, transistor_peak)}
     return figures
 
 

@@ -12,16 +12,18 @@ module sar_cal (
 );
 
     // Wait for the front end to leave reset, then count the search steps
-    // The shaper baseline moves by up to about 12 mV at the reset release and takes some
-    // 30 us to settle, so the search starts only after SETTLE_CYCLES edges.
-    localparam logic [5:0] SETTLE_CYCLES = 6'd32;
+    // The CSA leaves its reset clamp with a decay of several microseconds, so the shaper
+    // baseline still drifts after the release. After 32 cycles it moved by up to 1.4 mV
+    // (0.1 fC) between the search and the end of calibration at ss_cold, so the search
+    // waits 64 cycles.
+    localparam logic [6:0] SETTLE_CYCLES = 7'd64;
     localparam logic [4:0] STEP_LAST_BIT = 5'd15;
     localparam logic [4:0] STEP_CAL_OFF  = 5'd16;
     localparam logic [4:0] STEP_DONE     = 5'd17;
 
     logic       hit_meta;
     logic       hit_sync;
-    logic [5:0] settle;
+    logic [6:0] settle;
     logic [4:0] step;
     logic [2:0] bit_index;
     logic [1:0] phase;
@@ -52,7 +54,7 @@ module sar_cal (
             cal       <= 1'b0;
             done      <= 1'b0;
         end else if (settle != SETTLE_CYCLES) begin
-            settle <= settle + 6'd1;
+            settle <= settle + 7'd1;
         end else if (!done) begin
             step <= step + 5'd1;
 

@@ -10,7 +10,7 @@ module sar_cal_tb;
     localparam real OFFSET_MIN  = -75.0;
     localparam real OFFSET_MAX  = 75.0;
     localparam real OFFSET_STEP = 0.37;
-    localparam int  SETTLE      = 32;
+    localparam int  SETTLE      = 64;
     localparam int  CAL_CYCLES  = SETTLE + 18;
 
     logic       clk = 1'b0;

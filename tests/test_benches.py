@@ -61,6 +61,16 @@ def test_leak_shift_gain_change_and_decay(table_writer, tmp_path):
     assert figures["tau_f_10na_us"] == pytest.approx(5.5, rel=1e-3)
 
 
+def test_leak_gain_change_counts_a_fall_and_a_rise_alike(table_writer, tmp_path):
+    t = np.arange(0, 30e-6, 5e-9)
+    for heights in ((0.1465, 0.1318), (0.1318, 0.1465)):
+        for nanoamps, height in zip((0, 3, 10), (heights[0], heights[0], heights[1])):
+            vcsa = 0.65 + np.where(t > 5e-6, 0.1 * np.exp(-(t - 5e-6) / 5e-6), 0.0)
+            table_writer(f"leak{nanoamps}.dat", {"time": t, "v(xafe.vcsa)": vcsa, "v(xafe.vsh)": shaped(t, {5e-6: height})})
+        expected = 100 * abs(heights[1] - heights[0]) / heights[0]
+        assert leak.measure(tmp_path)["gain_change_pct"] == pytest.approx(expected, rel=1e-2)
+
+
 def test_leak_fails_without_a_level(table_writer, tmp_path):
     t = np.arange(0, 30e-6, 5e-9)
     table_writer("leak0.dat", {"time": t, "v(xafe.vcsa)": np.full_like(t, 0.65), "v(xafe.vsh)": shaped(t, {5e-6: 0.1})})
@@ -77,6 +87,23 @@ def test_startup_reports_the_last_signal(table_writer, tmp_path):
     figures = startup.measure(tmp_path)
     assert figures["t_settle_us"] == pytest.approx(6 * np.log(20), rel=0.01)
     assert figures["settle_supply_current_us"] == pytest.approx(3 * np.log(20), rel=0.01)
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"current": 0.2e-6}, "supply_current"),
+    ({"current": 300e-6}, "supply_current"),
+    ({"vcsa": 1.75}, "vcsa"),
+    ({"vcsa": 0.0}, "vcsa"),
+    ({"vsh": 0.6}, "vsh"),
+])
+def test_startup_refuses_a_dead_start(table_writer, tmp_path, change, match):
+    # Settled signals that sit outside their working ranges, as a front end that never biased
+    t = np.linspace(0, 100e-6, 10001)
+    levels = {"current": 70e-6, "vcsa": 0.65, "vsh": 0.8} | change
+    table_writer("startup.dat", {"time": t, "v(xafe.vcsa)": np.full_like(t, levels["vcsa"]),
+                                 "v(xafe.vsh)": np.full_like(t, levels["vsh"]), "i(vdd)": np.full_like(t, -levels["current"])})
+    with pytest.raises(MeasureError, match=match):
+        startup.measure(tmp_path)
 
 
 def test_pkd_linearity(table_writer, tmp_path):
@@ -140,78 +167,157 @@ def test_stab_margins(table_writer, tmp_path):
     assert 0 < figures["pm_pkd_deg"] < 90
 
 
-def channel_run(t, hit_times, held_scale=1.0, reset_error=0.0, done_at=110e-6):
+def channel_run(t, hit_times, held_scale=1.0, reset_error=0.0, pedestal=0.0, done_at=142e-6, detector_scale=1.0):
+    """A channel run: CAL_DONE, HIT pulses, the shaper's three events and PKD_OUT through its resets."""
     vdd = np.full_like(t, 1.8)
     hit = np.zeros_like(t)
     for start in hit_times:
         hit[(t >= start) & (t < start + 0.3e-6)] = 1.8
-    vsh = shaped(t, {120e-6: 0.01465, 140e-6: 0.1465, 160e-6: 0.1465})
+    events = ((152e-6, 0.01465), (172e-6, 0.1465), (192e-6, 0.1465 * detector_scale))
+    vsh = shaped(t, dict(events))
     held = np.full_like(t, 0.8)
-    for start, height in ((120e-6, 0.01465), (140e-6, 0.1465), (160e-6, 0.1465)):
-        on = (t >= start + TAU) & (t < start + 15e-6)
-        held[on] = 0.8 + held_scale * height
-    held[(t >= 170e-6)] = 0.8 + reset_error
+    for release in (150e-6, 168e-6, 188e-6, 204e-6):
+        held[t >= release + 0.3e-6] = 0.8 + pedestal
+    for (start, height), reset in zip(events, (167e-6, 187e-6, 202e-6)):
+        on = (t >= start + TAU) & (t < reset)
+        held[on] = 0.8 + pedestal + held_scale * height
+    held[(t >= 202e-6) & (t < 204e-6)] = 0.8 + reset_error
     done = np.where(t >= done_at, 1.8, 0.0)
     return {"time": t, "v(vdd)": vdd, "v(hit)": hit, "v(cal_done)": done, "v(pkd_out)": held, "v(xchan.xafe.vsh)": vsh}
 
 
+GOOD_HITS = [172.4e-6, 192.4e-6]
+
+
+def channel_time():
+    return np.arange(0, 207e-6, 5e-9)
+
+
 def test_channel_passes_a_good_run(table_writer, tmp_path):
-    t = np.arange(0, 175e-6, 5e-9)
-    table_writer("channel.dat", channel_run(t, [140.4e-6, 160.4e-6]))
+    # Search HITs before CAL_DONE do not count
+    table_writer("channel.dat", channel_run(channel_time(), [100e-6, 120e-6] + GOOD_HITS))
     figures = channel.measure(tmp_path)
     assert figures["ok"] == 1
-    assert figures["t_cal_us"] == pytest.approx(50, abs=0.01)
+    assert figures["t_cal_us"] == pytest.approx(82, abs=0.01)
+    assert figures["hits_elsewhere"] == 0
+    assert figures["pkd_pedestal_mv"] == pytest.approx(0, abs=1e-6)
 
 
-@pytest.mark.parametrize("change", [
-    {"hit_times": [120.4e-6, 140.4e-6, 160.4e-6]},
-    {"hit_times": [140.4e-6, 141.0e-6, 160.4e-6]},
-    {"hit_times": [140.4e-6]},
-    {"hit_times": [140.4e-6, 160.4e-6], "held_scale": 0.9},
-    {"hit_times": [140.4e-6, 160.4e-6], "reset_error": 8e-3},
-    {"hit_times": [140.4e-6, 160.4e-6], "done_at": 174e-6},
+@pytest.mark.parametrize("change, figure, value", [
+    ({"hit_times": [152.4e-6] + GOOD_HITS}, "hits_test_1fc", 1),
+    ({"hit_times": [172.4e-6, 173.0e-6, 192.4e-6]}, "hits_test_10fc", 2),
+    ({"hit_times": [172.4e-6]}, "hits_detector_10fc", 0),
+    ({"hit_times": GOOD_HITS + [168.01e-6]}, "hits_elsewhere", 1),
+    ({"hit_times": [160e-6] + GOOD_HITS}, "hits_elsewhere", 1),
+    ({"hit_times": GOOD_HITS + [142.5e-6, 204.1e-6]}, "hits_elsewhere", 2),
+    ({"hit_times": GOOD_HITS, "held_scale": 0.9}, "held_error_test_10fc_pct", -10),
+    ({"hit_times": GOOD_HITS, "held_scale": 1.1}, "held_error_detector_10fc_pct", 10),
+    ({"hit_times": GOOD_HITS, "reset_error": 8e-3}, "pkd_reset_error_mv", 8),
+    ({"hit_times": GOOD_HITS, "reset_error": -8e-3}, "pkd_reset_error_mv", -8),
+    ({"hit_times": GOOD_HITS, "pedestal": 6e-3}, "pkd_pedestal_mv", 6),
+    ({"hit_times": GOOD_HITS, "pedestal": -6e-3}, "pkd_pedestal_mv", -6),
+    ({"hit_times": GOOD_HITS, "done_at": 161e-6}, "t_cal_us", 101),
 ])
-def test_channel_fails_each_bad_run(table_writer, tmp_path, change):
-    t = np.arange(0, 175e-6, 5e-9)
+def test_channel_fails_each_bad_run(table_writer, tmp_path, change, figure, value):
     hit_times = change.pop("hit_times")
-    table_writer("channel.dat", channel_run(t, hit_times, **change))
-    try:
-        assert channel.measure(tmp_path)["ok"] == 0
-    except MeasureError:
-        pass
+    table_writer("channel.dat", channel_run(channel_time(), hit_times, **change))
+    figures = channel.measure(tmp_path)
+    assert figures[figure] == pytest.approx(value, abs=0.05)
+    assert figures["ok"] == 0
+
+
+@pytest.mark.parametrize("change", [{"detector_scale": 0.0}, {"detector_scale": -1.0}, {"detector_scale": 0.3}])
+def test_channel_refuses_a_dead_event(table_writer, tmp_path, change):
+    table_writer("channel.dat", channel_run(channel_time(), GOOD_HITS, **change))
+    with pytest.raises(MeasureError, match="mV/fC"):
+        channel.measure(tmp_path)
+
+
+def test_channel_refuses_a_renamed_vector(table_writer, tmp_path):
+    run = channel_run(channel_time(), GOOD_HITS)
+    run["v(held)"] = run.pop("v(pkd_out)")
+    table_writer("channel.dat", run)
+    with pytest.raises(MeasureError, match="pkd_out"):
+        channel.measure(tmp_path)
+
+
+def calib_run(t, down_trip=0.801, up_trip=0.801, detector=0.1465, drift=0.0):
+    """A calibration run whose comparator trips at fixed VTH levels on each post-calibration ramp.
+
+    HIT is high while VTH sits below the trip point; the search toggles HIT before CAL_DONE, and the
+    shaper baseline sits drift above VBL while cal is high and on VBL afterwards.
+    """
+    vbl = np.full_like(t, 0.8)
+    vth = np.interp(t, [0, 20e-6, 56e-6, 60e-6, 145e-6, 157e-6, 169e-6, 180e-6], [0.9, 0.9, 0.7, 0.82, 0.82, 0.78, 0.82, 0.82])
+    cal = np.where((t >= 124.5e-6) & (t < 140.5e-6), 1.8, 0.0)
+    vsh = shaped(t, {172e-6: detector}) + np.where(cal > 0, drift, 0.0)
+    before = (t < 60e-6) & (vth < 0.83)
+    search = (t > 124.5e-6) & (t < 140e-6) & (np.sin(t * 2e6) > 0)
+    down = (t > 145e-6) & (t <= 157e-6) & (vth < down_trip)
+    up = (t > 157e-6) & (t <= 169e-6) & (vth < up_trip)
+    hit = np.where(before | search | down | up | ((t > 170e-6) & (vsh > vth)), 1.8, 0.0)
+    done = np.where(t >= 141.5e-6, 1.8, 0.0)
+    return {"time": t, "v(vdd)": np.full_like(t, 1.8), "v(hit)": hit, "v(cal_done)": done, "v(xchan.cal)": cal,
+            "v(vth)": vth, "v(vbl)": vbl, "v(xchan.xafe.vsh)": vsh}
+
+
+def calib_time():
+    return np.arange(0, 180e-6, 5e-9)
 
 
 def test_calib_offsets(table_writer, tmp_path):
-    t = np.arange(0, 170e-6, 5e-9)
-    vbl = np.full_like(t, 0.8)
     # Trip 30 mV above VBL before and 1.0 mV above after, gain 14.65 mV/fC
-    vth = np.interp(t, [0, 20e-6, 56e-6, 60e-6, 115e-6, 135e-6, 155e-6, 170e-6], [0.9, 0.9, 0.7, 0.82, 0.82, 0.78, 0.82, 0.82])
-    vsh = shaped(t, {160e-6: 0.1465})
-    before = (t < 60e-6) & (vth < 0.83)
-    after = (t > 115e-6) & (t < 155e-6) & (vth < 0.801)
-    hit = np.where(before | after | (vsh > vth), 1.8, 0.0)
-    done = np.where(t >= 109e-6, 1.8, 0.0)
-    table_writer("calib.dat", {"time": t, "v(vdd)": np.full_like(t, 1.8), "v(hit)": hit, "v(cal_done)": done,
-                               "v(vth)": vth, "v(vbl)": vbl, "v(xchan.xafe.vsh)": vsh})
+    table_writer("calib.dat", calib_run(calib_time(), drift=1.465e-3))
     figures = calib.measure(tmp_path)
     assert figures["gain_mv_fc"] == pytest.approx(14.65, rel=1e-3)
     assert figures["offset_pre_fc"] == pytest.approx(30 / 14.65, rel=2e-3)
     assert figures["offset_fc"] == pytest.approx(1.0 / 14.65, rel=1e-2)
-    assert figures["t_cal_us"] == pytest.approx(49, abs=0.01)
+    assert figures["drift_fc"] == pytest.approx(0.1, rel=1e-2)
+    assert figures["t_search_us"] == pytest.approx(64.5, abs=0.01)
+    assert figures["t_cal_us"] == pytest.approx(81.5, abs=0.01)
+
+
+@pytest.mark.parametrize("down, up", [(0.803, 0.797), (0.797, 0.803)])
+def test_calib_averages_unequal_trips_in_both_orders(table_writer, tmp_path, down, up):
+    table_writer("calib.dat", calib_run(calib_time(), down_trip=down, up_trip=up))
+    figures = calib.measure(tmp_path)
+    assert figures["offset_fc"] == pytest.approx(0, abs=2e-3)
+
+
+def test_calib_offset_below_the_baseline_counts_by_its_size(table_writer, tmp_path):
+    table_writer("calib.dat", calib_run(calib_time(), down_trip=0.785, up_trip=0.785))
+    figures = calib.measure(tmp_path)
+    assert figures["offset_signed_fc"] == pytest.approx(-15 / 14.65, rel=1e-2)
+    assert figures["offset_fc"] == pytest.approx(15 / 14.65, rel=1e-2)
+
+
+@pytest.mark.parametrize("detector", [0.0, -0.1465, 0.04])
+def test_calib_refuses_a_dead_gain_pulse(table_writer, tmp_path, detector):
+    table_writer("calib.dat", calib_run(calib_time(), detector=detector))
+    with pytest.raises(MeasureError, match="mV/fC"):
+        calib.measure(tmp_path)
+
+
+def test_calib_refuses_a_late_calibration(table_writer, tmp_path):
+    run = calib_run(calib_time())
+    run["v(cal_done)"] = np.where(calib_time() >= 150e-6, 1.8, 0.0)
+    table_writer("calib.dat", run)
+    with pytest.raises(MeasureError, match="CAL_DONE"):
+        calib.measure(tmp_path)
+
+
+def power_run(t, done_at):
+    return {"time": t, "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -71e-6), "v(cal_done)": np.where(t > done_at, 1.8, 0.0)}
 
 
 def test_power_average(table_writer, tmp_path):
-    t = np.arange(0, 125e-6, 10e-9)
-    table_writer("power.dat", {"time": t, "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -71e-6),
-                               "v(cal_done)": np.where(t > 110e-6, 1.8, 0.0)})
+    table_writer("power.dat", power_run(np.arange(0, 157e-6, 10e-9), 142e-6))
     figures = power.measure(tmp_path)
     assert figures["p_uw"] == pytest.approx(127.8, rel=1e-6)
 
 
 def test_power_refuses_an_uncalibrated_window(table_writer, tmp_path):
-    t = np.arange(0, 125e-6, 10e-9)
-    table_writer("power.dat", {"time": t, "v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -71e-6),
-                               "v(cal_done)": np.where(t > 118e-6, 1.8, 0.0)})
+    table_writer("power.dat", power_run(np.arange(0, 157e-6, 10e-9), 150e-6))
     with pytest.raises(MeasureError):
         power.measure(tmp_path)
 

@@ -62,8 +62,9 @@ def test_comparator_offset_and_lsb_in_both_orders():
     assert flipped["lsb"] == pytest.approx(-125e-3 / 31)
 
 
-@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="needs openvaf and ngspice")
 def test_model_peak_matches_cr_rc(tmp_path):
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is missing, so the model can't be checked"
     # 10 fC on 100 fF with a slow decay, a gain of 4.275 and two 0.5 us constants peak at 157.3 mV after 0.5 us
     osdi = tmp_path / "argrim.osdi"
     subprocess.run(["openvaf", str(ROOT / "model" / "argrim.va"), "-o", str(osdi)], check=True, capture_output=True)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas.noise import enc_electrons, rms
-from meas.pulse import gain_mv_fc, linearity_pct, pulse
+from meas.pulse import change_pct, checked_gain_mv_fc, gain_mv_fc, linearity_pct, pulse
 from meas.waves import MeasureError
 
 TAU = 0.5e-6
@@ -135,3 +135,23 @@ def test_saturation_table_refuses_a_garbled_line():
 
     with pytest.raises(MeasureError):
         device_table(SHOW.replace("0.45 ", "0.4x5 "))
+
+
+@pytest.mark.parametrize("value, expected", [(0.153825, 5.0), (0.139175, 5.0), (0.2930, 100.0)])
+def test_change_counts_either_direction(value, expected):
+    assert change_pct(value, 0.1465) == pytest.approx(expected, rel=2e-3)
+
+
+def test_change_refuses_a_reference_that_is_not_positive():
+    with pytest.raises(MeasureError):
+        change_pct(0.1, -0.1465)
+
+
+@pytest.mark.parametrize("height", [0.0, -0.1465, 0.05])
+def test_checked_gain_refuses_a_dead_pulse(height):
+    with pytest.raises(MeasureError, match="mV/fC"):
+        checked_gain_mv_fc(height, 10)
+
+
+def test_checked_gain_passes_a_live_pulse():
+    assert checked_gain_mv_fc(0.1465, 10) == pytest.approx(14.65)
