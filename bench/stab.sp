@@ -1,6 +1,6 @@
 Argrim loop gains of the CSA, the shaper and the peak detector
 
-.param vdd=1.8 leak=3n sink=50n
+.param vdd=1.8 leak=3n
 
 * Supply and references
 vdd vdd 0 {vdd}
@@ -35,10 +35,11 @@ xint vdd 0 shaper_load vsh vbl ib_int rst shaper_int
 cw_vsh vsh 0 35f
 
 * The tracking loop has gain only while the charging device conducts, so a sink stands for the tracking current.
+* Every tracking phase ends at a few nanoamperes near the peak, so the sink is swept from 5 nA to 500 nA.
 xpkd vdd 0 vsh pkd_out pkd_rst vbl ib_pkd pkd_drive pkd_load peak_detector
-vprobe_pkd pkd_load pkd_drive dc 0 ac 1
+vprobe_pkd pkd_load pkd_drive dc 0 ac 0
 iprobe_pkd 0 pkd_load dc 0 ac 0
-isink pkd_drive 0 {sink}
+isink pkd_drive 0 50n
 cpkd pkd_out 0 2p
 
 * Comparator as the load on vsh
@@ -61,22 +62,50 @@ op
 ac dec 20 10 1g
 wrdata stab_csa_v v(csa_load)
 wrdata stab_shaper_v v(shaper_load)
-wrdata stab_pkd_v v(pkd_load)
 alter @vprobe_csa[acmag] = 0
 alter @vprobe_shaper[acmag] = 0
-alter @vprobe_pkd[acmag] = 0
 alter @iprobe_csa[acmag] = 1
 alter @iprobe_shaper[acmag] = 1
-alter @iprobe_pkd[acmag] = 1
 ac dec 20 10 1g
 wrdata stab_csa_i i(vprobe_csa)
 wrdata stab_shaper_i i(vprobe_shaper)
-wrdata stab_pkd_i i(vprobe_pkd)
-
-* Input impedance with the loops closed, for the input capacitance
 alter @iprobe_csa[acmag] = 0
 alter @iprobe_shaper[acmag] = 0
+
+* Tracking loop at each sink current
+alter @isink[dc] = 5n
+alter @vprobe_pkd[acmag] = 1
 alter @iprobe_pkd[acmag] = 0
+ac dec 20 10 1g
+wrdata stab_pkd_5na_v v(pkd_load)
+alter @vprobe_pkd[acmag] = 0
+alter @iprobe_pkd[acmag] = 1
+ac dec 20 10 1g
+wrdata stab_pkd_5na_i i(vprobe_pkd)
+
+alter @isink[dc] = 50n
+alter @vprobe_pkd[acmag] = 1
+alter @iprobe_pkd[acmag] = 0
+ac dec 20 10 1g
+wrdata stab_pkd_50na_v v(pkd_load)
+alter @vprobe_pkd[acmag] = 0
+alter @iprobe_pkd[acmag] = 1
+ac dec 20 10 1g
+wrdata stab_pkd_50na_i i(vprobe_pkd)
+
+alter @isink[dc] = 500n
+alter @vprobe_pkd[acmag] = 1
+alter @iprobe_pkd[acmag] = 0
+ac dec 20 10 1g
+wrdata stab_pkd_500na_v v(pkd_load)
+alter @vprobe_pkd[acmag] = 0
+alter @iprobe_pkd[acmag] = 1
+ac dec 20 10 1g
+wrdata stab_pkd_500na_i i(vprobe_pkd)
+alter @iprobe_pkd[acmag] = 0
+alter @isink[dc] = 50n
+
+* Input impedance with the loops closed, for the input capacitance
 alter @icin[acmag] = 1
 ac dec 20 10 1g
 wrdata stab_cin v(in)

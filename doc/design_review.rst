@@ -125,8 +125,8 @@ These faults were found while the first cut was integrated, and each got the sam
    * - 20
      - The shaper baseline moves at the reset release (by up to 12 mV in one mismatch sample of ``calib`` at tt) and settles over some 30 us. A search that starts at the release decides its MSB on that transient and ends 11 mV (0.68 fC) off.
      - serious
-     - ``sar_cal`` waits 32 clock cycles after the release before it sets cal, so calibration ends 50 cycles after the release (limit 100 us). The channel, calib and power benches move their events after it.
-     - ``calib`` over 10 seeds at every corner, and ``logic``, which checks the 50-cycle sequence.
+     - ``sar_cal`` waits 64 clock cycles after the release before it sets cal, so calibration ends 82 cycles after the release (limit 100 us). The channel, calib and power benches move their events after it. A first wait of 32 cycles still left up to 2.3 mV (0.14 fC) of drift between the MSB decision and the threshold ramps.
+     - ``calib`` over 10 seeds at every corner, which prints the drift as ``drift_fc``, and ``logic``, which checks the 82-cycle sequence.
    * - 21
      - The CSA's tail is 52 units of one bias diode and each fold 28 units of another, which leaves about 1 uA between the tail and the two folds at tt. In 5 of the 30 mismatch samples of ``calib`` (seeds 6 and 9) the tail exceeds the folds, the CSA locks with its fold nodes at the tail voltage, and the front end never leaves reset properly.
      - serious

@@ -5,12 +5,14 @@ import numpy as np
 from .loop import phase_margin, tian
 from .waves import MeasureError, column, main, read_table
 
-LOOPS = ("csa", "shaper", "pkd")
+LOOPS = ("csa", "shaper")
+PKD_SINKS = ("5na", "50na", "500na")
 CIN_FREQUENCY = 100e3
 
 
-def loop_gain(folder, loop):
-    voltage_path, current_path = folder / f"stab_{loop}_v", folder / f"stab_{loop}_i"
+def loop_gain(folder, loop, run=None):
+    name = f"{loop}_{run}" if run else loop
+    voltage_path, current_path = folder / f"stab_{name}_v", folder / f"stab_{name}_i"
     voltage_run, current_run = read_table(voltage_path), read_table(current_path)
     frequency = column(voltage_run, "frequency", voltage_path)
     return frequency, tian(column(voltage_run, f"v({loop}_load)", voltage_path), column(current_run, f"i(vprobe_{loop})", current_path))
@@ -33,6 +35,17 @@ def measure(folder):
         degrees, unity = phase_margin(*loop_gain(folder, loop))
         figures[f"pm_{loop}_deg"] = degrees
         figures[f"unity_{loop}_mhz"] = unity / 1e6
+
+    # Tracking loop at each sink, judged on the worst
+    margins = {}
+    for sink in PKD_SINKS:
+        degrees, unity = phase_margin(*loop_gain(folder, "pkd", sink))
+        figures[f"pm_pkd_{sink}_deg"] = degrees
+        figures[f"unity_pkd_{sink}_mhz"] = unity / 1e6
+        margins[sink] = (degrees, unity)
+    worst = min(margins, key=lambda sink: margins[sink][0])
+    figures["pm_pkd_deg"] = margins[worst][0]
+    figures["unity_pkd_mhz"] = margins[worst][1] / 1e6
 
     # Open the CSA loop on paper for its input capacitance
     path = folder / "stab_cin"

@@ -106,15 +106,34 @@ def test_startup_refuses_a_dead_start(table_writer, tmp_path, change, match):
         startup.measure(tmp_path)
 
 
-def test_pkd_linearity(table_writer, tmp_path):
+@pytest.mark.parametrize("pedestals", [(1e-3, -2.5e-3, 0.5e-3, 2e-3, -1e-3), (-1e-3, 2.5e-3, -0.5e-3, -2e-3, 1e-3)])
+def test_pkd_linearity(table_writer, tmp_path, pedestals):
     t = np.arange(0, 120e-6, 5e-9)
     starts = pkd_lin.EVENTS
-    vsh = shaped(t, {start: 0.01465 * charge for charge, start in starts.items()})
-    held = 0.8 + sum(np.where((t >= start + TAU) & (t < start + 16e-6), 0.01465 * charge, 0.0) for charge, start in starts.items())
-    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": vsh, "v(xafe.vhp)": np.full_like(t, 1.1), "v(pkd_out)": held})
+    # The shaper rests 3 mV above VBL
+    vsh = shaped(t, {start: 0.01465 * charge for charge, start in starts.items()}, base=0.803)
+    # The 1 fC step comes out 10% low, every other step exact
+    scale = {charge: 0.9 if charge == 1 else 1.0 for charge in starts}
+    held = 0.803 + sum(np.where((t >= start + TAU) & (t < start + 15e-6), 0.01465 * charge * scale[charge], 0.0)
+                       for charge, start in starts.items())
+    # Each reset sits below or above the level that tracking settles to
+    for release, pedestal in zip(pkd_lin.RELEASES, pedestals):
+        held = held - np.where((t >= release - 1e-6) & (t < release), pedestal, 0.0)
+    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": vsh, "v(xafe.vhp)": np.full_like(t, 1.1), "v(pkd_out)": held,
+                                 "v(vbl)": np.full_like(t, 0.8)})
+    print("measuring a synthetic run with pedestals", pedestals)
     figures = pkd_lin.measure(tmp_path)
-    assert figures["nl_pct"] == pytest.approx(0, abs=1e-6)
+    charges = np.array(list(starts), float)
+    heights = np.array([0.01465 * charge * scale[charge] for charge in starts])
+    line = np.polyval(np.polyfit(charges, heights, 1), charges)
+    assert figures["nl_pct"] == pytest.approx(100 * np.max(np.abs(heights - line)) / heights[-1], rel=1e-3)
     assert figures["held_10fc_mv"] == pytest.approx(146.5, rel=1e-6)
+    assert figures["held_error_1fc_pct"] == pytest.approx(-10, abs=0.05)
+    assert figures["held_error_30fc_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["pedestal_mv"] == pytest.approx(1e3 * pedestals[1], abs=1e-3)
+    assert figures["vsh_offset_mv"] == pytest.approx(3, abs=1e-3)
+    worst_own = max((pedestal - 3e-3 for pedestal in pedestals), key=abs)
+    assert figures["pedestal_own_mv"] == pytest.approx(1e3 * worst_own, abs=1e-3)
 
 
 def trip_tables(table_writer, lsb=3.9e-3, centre=0.8, dnl_at=None, delay=0.2e-6):
@@ -146,25 +165,46 @@ def test_trim_dnl_step(table_writer, tmp_path):
     assert trim.measure(tmp_path)["dnl_lsb"] == pytest.approx(0.5, abs=0.05)
 
 
-def test_stab_margins(table_writer, tmp_path):
+@pytest.mark.parametrize("seconds", [(0.03e6, 0.1e6, 1e6), (1e6, 0.1e6, 0.03e6)])
+def test_stab_margins(table_writer, tmp_path, seconds):
     frequency = np.logspace(2, 9, 701)
+    s = 2j * np.pi * frequency
     a, zi = 1000.0, 1e4
-    for loop, second in (("csa", 1e6), ("shaper", 3e6), ("pkd", 0.3e6)):
-        s = 2j * np.pi * frequency
+
+    def write_loop(loop, second, name=None):
         zo = 1e3 * (1 + s / (2 * np.pi * second))
         gain = a / (1 + s / (2 * np.pi * 1e3))
         scale = 1 / ((zi + zo) * (1 + gain * zi / (zi + zo)))
-        table_writer(f"stab_{loop}_v", {"frequency": frequency, f"v({loop}_load)": (zi * scale).astype(complex)})
-        table_writer(f"stab_{loop}_i", {"frequency": frequency, f"i(vprobe_{loop})": (-(zo * scale - 1)).astype(complex)})
+        table_writer(f"stab_{name or loop}_v", {"frequency": frequency, f"v({loop}_load)": (zi * scale).astype(complex)})
+        table_writer(f"stab_{name or loop}_i", {"frequency": frequency, f"i(vprobe_{loop})": (-(zo * scale - 1)).astype(complex)})
+
+    def expected_margin(second):
+        fine = np.logspace(2, 9, 200001)
+        zo = 1e3 * (1 + 2j * np.pi * fine / (2 * np.pi * second))
+        loop = a / (1 + 2j * np.pi * fine / (2 * np.pi * 1e3)) * zi / (zi + zo)
+        k = np.nonzero(np.abs(loop) <= 1)[0][0]
+        return 180 + np.degrees(np.angle(loop[k])), fine[k]
+
+    write_loop("csa", 1e6)
+    write_loop("shaper", 3e6)
+    for sink, second in zip(("5na", "50na", "500na"), seconds):
+        write_loop("pkd", second, f"pkd_{sink}")
     # A 1.5 pF input whose CSA loop has the gain of the csa case above
-    s = 2j * np.pi * frequency
     zo = 1e3 * (1 + s / (2 * np.pi * 1e6))
     loop = (a / (1 + s / (2 * np.pi * 1e3))) * zi / (zi + zo)
     table_writer("stab_cin", {"frequency": frequency, "v(in)": (1 / (s * 1.5e-12) / (1 + loop)).astype(complex)})
+
+    print("measuring synthetic loops with pkd second poles", seconds)
     figures = stab.measure(tmp_path)
     assert figures["cin_pf"] == pytest.approx(1.5, rel=1e-3)
-    assert figures["pm_pkd_deg"] < figures["pm_csa_deg"] < figures["pm_shaper_deg"]
-    assert 0 < figures["pm_pkd_deg"] < 90
+    for sink, second in zip(("5na", "50na", "500na"), seconds):
+        degrees, unity = expected_margin(second)
+        assert figures[f"pm_pkd_{sink}_deg"] == pytest.approx(degrees, abs=0.5)
+        assert figures[f"unity_pkd_{sink}_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
+    worst = ("5na", "50na", "500na")[int(np.argmin(seconds))]
+    assert figures["pm_pkd_deg"] == figures[f"pm_pkd_{worst}_deg"]
+    assert figures["unity_pkd_mhz"] == figures[f"unity_pkd_{worst}_mhz"]
+    assert figures["pm_pkd_deg"] < 45 < figures["pm_csa_deg"] < figures["pm_shaper_deg"]
 
 
 def channel_run(t, hit_times, held_scale=1.0, reset_error=0.0, pedestal=0.0, done_at=142e-6, detector_scale=1.0):

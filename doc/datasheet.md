@@ -38,11 +38,13 @@ Hold RSTN low while the supply ramps, and keep it low until the supply and IREF 
 
 | Cycle after release | Action |
 |---|---|
-| 1 to 32 | the logic waits while the front end leaves reset and the shaper baseline settles |
-| 33 | CAL is set: the comparator reference switches to VBL and the half unit is added |
-| 33 to 48 | five bits are decided from the MSB down, three cycles a bit: the trial code is set, HIT passes the two-flop synchroniser, and the bit is kept or cleared |
-| 49 | CAL is cleared |
-| 50 | CAL_DONE is set and the logic idles until the next reset |
+| 1 to 64 | the logic waits while the front end leaves reset and the shaper baseline settles |
+| 65 | CAL is set: the comparator reference switches to VBL and the half unit is added |
+| 65 to 80 | five bits are decided from the MSB down, three cycles a bit: the trial code is set, HIT passes the two-flop synchroniser, and the bit is kept or cleared |
+| 81 | CAL is cleared |
+| 82 | CAL_DONE is set and the logic idles until the next reset |
+
+With a 1 MHz clock CAL_DONE rises 81.5 us after the release (specification limit 100 us). The wait is long because the CSA leaves its reset clamp with a slow decay, and the shaper baseline keeps moving by up to 2.3 mV for tens of microseconds after the release. A search that starts after 32 cycles sees a baseline up to 0.14 fC away from the one that the threshold later sits on.
 
 Hold PKD_RST high through power-up and calibration, and pulse it before every event whose peak you read, because the peak detector otherwise keeps the largest excursion since its last reset.
 
