@@ -39,8 +39,8 @@ isig in 0 pwl(0 0 5u 0 5.001u 0.1u 5.01u 0.1u 5.011u 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xafe.vsh) v(xafe.vhp) v(pkd_out) v(vbl)
+save v(xafe.vsh) v(xafe.vhp) v(pkd_out)
 tran 5n 120u
-wrdata pkd_lin.dat v(xafe.vsh) v(xafe.vhp) v(pkd_out) v(vbl)
+wrdata pkd_lin.dat v(xafe.vsh) v(xafe.vhp) v(pkd_out)
 .endc
 .end

@@ -36,7 +36,7 @@ cw_vsh vsh 0 35f
 
 * The tracking loop has gain only while the charging device conducts, so a sink stands for the tracking current.
 * Every tracking phase ends at a few nanoamperes near the peak, so the sink is swept from 5 nA to 500 nA.
-xpkd vdd 0 vsh pkd_out pkd_rst vbl ib_pkd pkd_drive pkd_load peak_detector
+xpkd vdd 0 vsh pkd_out pkd_rst ib_pkd pkd_drive pkd_load peak_detector
 vprobe_pkd pkd_load pkd_drive dc 0 ac 0
 iprobe_pkd 0 pkd_load dc 0 ac 0
 isink pkd_drive 0 50n

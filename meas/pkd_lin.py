@@ -1,8 +1,8 @@
 """Peak-detector linearity from 1 to 30 fC"""
 
-from .pulse import linearity_pct, pulse
+from .pulse import checked_gain_mv_fc, linearity_pct, pulse
 from .timing import value_at
-from .waves import MeasureError, column, main, read_table
+from .waves import column, main, read_table
 
 EVENTS = {1: 5e-6, 2: 25e-6, 5: 45e-6, 10: 65e-6, 20: 85e-6, 30: 105e-6}
 HELD_AFTER = 5e-6
@@ -16,13 +16,12 @@ TRACKING_AFTER = 1e-6
 def measure(folder):
     path = folder / "pkd_lin.dat"
     table = read_table(path)
-    t, vsh, vhp, held, vbl = (column(table, name, path) for name in ("time", "v(xafe.vsh)", "v(xafe.vhp)", "v(pkd_out)", "v(vbl)"))
+    t, vsh, vhp, held = (column(table, name, path) for name in ("time", "v(xafe.vsh)", "v(xafe.vhp)", "v(pkd_out)"))
     figures, steps = {}, []
     for charge, start in EVENTS.items():
         step = value_at(t, held, start + HELD_AFTER) - value_at(t, held, start - 0.1e-6)
         _, peak, _ = pulse(t, vsh, start, start + 5e-6)
-        if peak <= 0:
-            raise MeasureError(f"the shaper shows no positive pulse at {charge} fC")
+        checked_gain_mv_fc(peak, charge, "shaper pulse")
         steps.append(step)
         figures[f"held_{charge}fc_mv"] = 1e3 * step
         figures[f"held_error_{charge}fc_pct"] = 100 * (step - peak) / peak
@@ -30,16 +29,8 @@ def measure(folder):
     figures["nl_pct"] = linearity_pct(list(EVENTS), steps)
 
     # Tracking level against the reset level, worst release
-    # Reset settles on VBL and tracking on vsh, so the shaper's baseline offset is split off as well.
-    pedestals, offsets = [], []
-    for release in RELEASES:
-        tracking = release + TRACKING_AFTER
-        pedestals.append(value_at(t, held, tracking) - value_at(t, held, release - RESET_LEVEL_BEFORE))
-        offsets.append(value_at(t, vsh, tracking) - value_at(t, vbl, tracking))
-    own = [pedestal - offset for pedestal, offset in zip(pedestals, offsets)]
+    pedestals = [value_at(t, held, release + TRACKING_AFTER) - value_at(t, held, release - RESET_LEVEL_BEFORE) for release in RELEASES]
     figures["pedestal_mv"] = 1e3 * max(pedestals, key=abs)
-    figures["pedestal_own_mv"] = 1e3 * max(own, key=abs)
-    figures["vsh_offset_mv"] = 1e3 * max(offsets, key=abs)
     return figures
 
 

@@ -16,7 +16,7 @@ xint VDD VSS vhp vsh VBL ib_int RST shaper_int
 
 * Threshold and peak
 xcmp VDD VSS vsh VTH VBL CAL T0 T1 T2 T3 T4 CMP ib_cmp comparator
-xpkd VDD VSS vsh PKD_OUT PKD_RST VBL ib_pkd hold hold peak_detector
+xpkd VDD VSS vsh PKD_OUT PKD_RST ib_pkd hold hold peak_detector
 
 * Pad and wire estimates
 * The bump pad is 150 fF. Signal nets are about 150 um of metal 2 at 0.1 to 0.2 fF/um, and each bias

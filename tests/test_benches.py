@@ -110,7 +110,6 @@ def test_startup_refuses_a_dead_start(table_writer, tmp_path, change, match):
 def test_pkd_linearity(table_writer, tmp_path, pedestals):
     t = np.arange(0, 120e-6, 5e-9)
     starts = pkd_lin.EVENTS
-    # The shaper rests 3 mV above VBL
     vsh = shaped(t, {start: 0.01465 * charge for charge, start in starts.items()}, base=0.803)
     # The 1 fC step comes out 10% low, every other step exact
     scale = {charge: 0.9 if charge == 1 else 1.0 for charge in starts}
@@ -119,8 +118,7 @@ def test_pkd_linearity(table_writer, tmp_path, pedestals):
     # Each reset sits below or above the level that tracking settles to
     for release, pedestal in zip(pkd_lin.RELEASES, pedestals):
         held = held - np.where((t >= release - 1e-6) & (t < release), pedestal, 0.0)
-    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": vsh, "v(xafe.vhp)": np.full_like(t, 1.1), "v(pkd_out)": held,
-                                 "v(vbl)": np.full_like(t, 0.8)})
+    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": vsh, "v(xafe.vhp)": np.full_like(t, 1.1), "v(pkd_out)": held})
     print("measuring a synthetic run with pedestals", pedestals)
     figures = pkd_lin.measure(tmp_path)
     charges = np.array(list(starts), float)
@@ -131,9 +129,6 @@ def test_pkd_linearity(table_writer, tmp_path, pedestals):
     assert figures["held_error_1fc_pct"] == pytest.approx(-10, abs=0.05)
     assert figures["held_error_30fc_pct"] == pytest.approx(0, abs=0.05)
     assert figures["pedestal_mv"] == pytest.approx(1e3 * pedestals[1], abs=1e-3)
-    assert figures["vsh_offset_mv"] == pytest.approx(3, abs=1e-3)
-    worst_own = max((pedestal - 3e-3 for pedestal in pedestals), key=abs)
-    assert figures["pedestal_own_mv"] == pytest.approx(1e3 * worst_own, abs=1e-3)
 
 
 def trip_tables(table_writer, lsb=3.9e-3, centre=0.8, dnl_at=None, delay=0.2e-6):
@@ -221,7 +216,8 @@ def channel_run(t, hit_times, held_scale=1.0, reset_error=0.0, pedestal=0.0, don
     for (start, height), reset in zip(events, (167e-6, 187e-6, 202e-6)):
         on = (t >= start + TAU) & (t < reset)
         held[on] = 0.8 + pedestal + held_scale * height
-    held[(t >= 202e-6) & (t < 204e-6)] = 0.8 + reset_error
+    held[(t >= 202e-6) & (t < 204e-6)] = 0.8
+    held[(t >= 202.2e-6) & (t < 203.5e-6)] = 0.8 + reset_error
     done = np.where(t >= done_at, 1.8, 0.0)
     return {"time": t, "v(vdd)": vdd, "v(hit)": hit, "v(cal_done)": done, "v(pkd_out)": held, "v(xchan.xafe.vsh)": vsh}
 

@@ -55,8 +55,7 @@ def test_pkd_lin_refuses_a_run_that_stops_early(table_writer, tmp_path, stop):
     print(f"writing a run that ends at {stop * 1e6:.0f} us")
     t = np.arange(0, stop, 5e-9)
     vsh = shaped(t, {start: 0.01465 * charge for charge, start in pkd_lin.EVENTS.items()})
-    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": vsh, "v(xafe.vhp)": np.full_like(t, 1.1), "v(pkd_out)": vsh,
-                                 "v(vbl)": np.full_like(t, 0.8)})
+    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": vsh, "v(xafe.vhp)": np.full_like(t, 1.1), "v(pkd_out)": vsh})
     with pytest.raises(MeasureError):
         pkd_lin.measure(tmp_path)
 
@@ -65,7 +64,7 @@ def test_pkd_lin_refuses_a_missing_pulse(table_writer, tmp_path):
     print("writing a run whose shaper stays flat")
     t = np.arange(0, 120e-6, 5e-9)
     flat = np.full_like(t, 0.8)
-    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": flat, "v(xafe.vhp)": flat, "v(pkd_out)": flat, "v(vbl)": flat})
+    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": flat, "v(xafe.vhp)": flat, "v(pkd_out)": flat})
     with pytest.raises(MeasureError):
         pkd_lin.measure(tmp_path)
 
@@ -74,15 +73,6 @@ def test_pkd_lin_refuses_a_run_without_pkd_out(table_writer, tmp_path):
     print("writing a run without PKD_OUT")
     t = np.arange(0, 120e-6, 5e-9)
     flat = np.full_like(t, 0.8)
-    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": flat, "v(xafe.vhp)": flat, "v(vbl)": flat})
-    with pytest.raises(MeasureError):
-        pkd_lin.measure(tmp_path)
-
-
-def test_pkd_lin_refuses_a_run_without_vbl(table_writer, tmp_path):
-    print("writing a run without VBL")
-    t = np.arange(0, 120e-6, 5e-9)
-    vsh = shaped(t, {start: 0.01465 * charge for charge, start in pkd_lin.EVENTS.items()})
-    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": vsh, "v(xafe.vhp)": np.full_like(t, 1.1), "v(pkd_out)": vsh})
+    table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": flat, "v(xafe.vhp)": flat})
     with pytest.raises(MeasureError):
         pkd_lin.measure(tmp_path)

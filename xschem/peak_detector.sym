@@ -21,9 +21,6 @@ T {OUT} 125 -14 0 1 0.2 0.2 {}
 B 5 -152.5 -32.5 -147.5 -27.5 {name=RST dir=in}
 L 4 -150 -30 -130 -30 {}
 T {RST} -125 -34 0 0 0.2 0.2 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=VBL dir=in}
-L 4 -150 -10 -130 -10 {}
-T {VBL} -125 -14 0 0 0.2 0.2 {}
 B 5 147.5 7.5 152.5 12.5 {name=IB dir=inout}
 L 7 130 10 150 10 {}
 T {IB} 125 6 0 1 0.2 0.2 {}
