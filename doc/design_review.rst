@@ -132,3 +132,53 @@ These faults were found while the first cut was integrated, and each got the sam
      - serious
      - None yet. A 46-unit tail starts every failing sample but slows the ss_cold start-up to 66 us, so the change waits for the compensator's servo to sense IN instead of VREF.
      - ``calib`` over 10 seeds at every corner, and ``make mc``, recorded in ``runs/calib-20-seeds-tt``. The rows stand in ``signoff/pending``.
+
+Findings from the review of the first landing
+---------------------------------------------
+
+The benches, measurements and three blocks of the first landing were read again against the specification, with a run of the shortest bench that would show each case. These findings would have let a broken circuit sign off or corrupted a reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - ``calib`` took the gain from its 10 fC pulse without checking it. Sample 6 at ss_cold had a flat shaper output (-0.25 mV/fC) and still printed an offset of 0.234 fC and a calibration time of 49.5 us, both within their rows.
+     - serious
+     - Every measurement that takes a gain from a pulse (calib, channel, leak, noise, pkd_lin, model) refuses one below 6 mV/fC, half the gain row's minimum, so a missing, inverted or dead pulse fails its run.
+     - ``tests/test_pulse.py``, ``tests/test_benches.py`` (flat, inverted and small pulses), and ``calib`` over 10 seeds at every corner, where the dead samples now fail.
+   * - 23
+     - ``startup`` only timed the settling, so a front end that never biased (no supply current, CSA output at a rail) settled at once and passed.
+     - serious
+     - The final supply current (40 to 130 uA), CSA output (0.5 to 0.9 V) and shaper baseline (0.75 to 0.85 V) must sit in their working ranges before the settling is timed.
+     - ``test_startup_refuses_a_dead_start`` and ``startup`` at every corner.
+   * - 24
+     - ``channel`` counted HITs only inside the three event windows, so a HIT at a PKD_RST edge or between events left ``ok`` at 1.
+     - serious
+     - Every rising HIT after CAL_DONE is counted, and exactly one inside each 10 fC event window is allowed.
+     - ``test_channel_fails_each_bad_run`` (HITs at a reset edge, between events and after the last reset) and ``channel`` at every corner.
+   * - 25
+     - The bad-run cases of the channel test passed on any MeasureError, so a renamed vector counted as a caught fault, and the model's known-answer test skipped when openvaf or ngspice was missing.
+     - moderate
+     - Each bad run asserts its figure and ``ok = 0``, the runs that must be refused sit under ``pytest.raises`` with the expected message, and a missing tool fails the model test.
+     - ``tests/test_benches.py`` and ``tests/test_model.py``.
+   * - 26
+     - The results tables, the plots and the recorded runs named whatever commit was checked out, so stale figures could carry a newer commit, and the recorded runs named no netlists.
+     - moderate
+     - ``make signoff``, ``make test``, ``make mc`` and ``make crossings`` stamp each run with its commit and any changed source, and ``doc/results.py``, ``doc/plots.py`` and ``meas/record.py`` name that commit and refuse a run made on a changed tree or one whose sources changed since. A record lists every cell as schematic or extracted from the cell files of its runs.
+     - ``tests/test_record.py``.
+   * - 27
+     - Released with no event, PKD_OUT rose from its reset level by 53.4 mV at tt and 58.3 mV at ss_cold (``pkd_lin``), so the 1 fC held step was 17% low. The reset sink unbalanced the reset pair, and the two input pairs had unequal widths.
+     - serious
+     - The one input pair compares IN with HOLD in reset too, and a copy of the reset sink on the OTA output lets the charging mirror carry the sink current with the pair balanced. Both sinks fade over 0.6 us after the release.
+     - ``channel`` at every corner (PKD_OUT 1 us after each release within 5 mV of its level in reset) and ``pkd_lin``, which prints ``pedestal_mv`` and ``held_error_1fc_pct``.
+   * - 28
+     - ``stab`` measured the peak detector's tracking loop with a 50 nA sink only. At 5 nA, where every tracking phase ends, the margin was 33 to 38 degrees.
+     - serious
+     - A 0.34 pF hold capacitor, W/L 1/2 input devices and a lighter OTA output node.
+     - ``stab`` at every corner, whose ``pm_pkd_deg`` is the worst of 5, 50 and 500 nA.

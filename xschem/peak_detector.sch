@@ -11,8 +11,8 @@ T {W/L 1/2: input pair, FB side, equal to MT1} 490 240 0 0 0.25 0.25 {}
 T {W/L 1/1: mirror diode} 890 240 0 0 0.25 0.25 {}
 T {W/L 1/1: mirror output, the OTA sinks the difference from the diode} 1290 240 0 0 0.25 0.25 {}
 T {W/L 4 x 1/4: OTA tail, 1 uA, also the largest charging current} 1690 240 0 0 0.25 0.25 {}
-T {W/L 0.42/0.5: diode on the OTA output, passes only the current that IN above FB asks for, short for a light G} 90 500 0 0 0.25 0.25 {}
-T {W/L 0.42/0.5: charging device, mirrors the diode 1:1, at most the 1 uA OTA tail, reaches VDD - 0.2 V} 490 500 0 0 0.25 0.25 {}
+T {W/L 1/1: diode on the OTA output, passes only the current that IN above FB asks for, large enough that its mirror matches in reset, small enough for the G pole at 5 nA} 90 500 0 0 0.25 0.25 {}
+T {W/L 1/1: charging device, mirrors the diode 1:1, at most the 1 uA OTA tail, reaches VDD - 0.2 V} 490 500 0 0 0.25 0.25 {}
 T {W/L 13/13: hold cap, 0.34 pF, keeps the crossover below the G pole at 5 nA, 2.9 V/us with 1 uA} 860 500 0 0 0.25 0.25 {}
 T {W/L 2 x 1/4: reset sink on HOLD, 0.5 uA, so the held charge goes to VSS and never to a shared line} 1690 500 0 0 0.25 0.25 {}
 T {W/L 2.09/4 (2 fingers): copy of MS on G, so MD carries the sink current with the pair balanced, 4.5% wider to centre the reset level on the tracking level} 1290 500 0 0 0.25 0.25 {}
@@ -72,12 +72,12 @@ C {lab_pin.sym} 1620 230 0 1 {name=l39 sig_type=std_logic lab=ST}
 C {lab_pin.sym} 1620 290 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 260 0 0 {name=l41 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1620 260 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MD L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MD L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 550 0 1 {name=l44 sig_type=std_logic lab=G}
 C {lab_pin.sym} -20 520 0 0 {name=l45 sig_type=std_logic lab=G}
 C {lab_pin.sym} 20 520 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 520 0 0 {name=MC L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 520 0 0 {name=MC L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 490 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 550 0 1 {name=l48 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 380 520 0 0 {name=l49 sig_type=std_logic lab=G}

@@ -34,32 +34,31 @@ The crossover was lowered and G was made lighter:
 
 - The input devices went from W/L 4/1 to 1/2, which lowers gm and
   narrows the drain on G.
-- The drain switches went from W 1 um to 0.42 um.
-- MD, MC and MGX went from L 1 to 0.5.
+- MD and MC went from L 1 to 0.5.
 - The hold capacitor went from 11 x 11 um (0.25 pF) to 13 x 13 um
   (0.34 pF). The 1 uA tail slews it at 2.9 V/us, above the 2.4 V/us of
   a 30 fC pulse.
+- The reset pair and its eight drain switches went with the fix in
+  peak-detector-pedestal.rst, which took the last switch capacitance
+  off G.
 
 A longer mirror (MT3 and MT4 at L = 4) would have lowered the pedestal,
 but the larger diode gate at DT cost margin at 5 nA, so the mirror
 stays at W/L 1/1.
 
-The stab bench now gives the margins below (schematic). It prints each
-sink as pm_pkd_5na_deg and so on, and pm_pkd_deg is the worst of the
-three.
+The stab bench at 3b17881 gives the margins below (schematic). It
+prints each sink as pm_pkd_5na_deg and so on, and pm_pkd_deg is the
+worst of the three.
 
 ==========  ========  =========  ==========
 Corner      5 nA      50 nA      500 nA
 ==========  ========  =========  ==========
-tt          53.7      79.6       84.1
-ss_cold     55.5      81.0       85.1
-ff_hot      54.3      78.4       83.5
+tt          68.2      81.5       84.9
+ss_cold     70.0      82.7       85.9
+ff_hot      67.2      80.2       84.2
 ==========  ========  =========  ==========
 
-The 10 fC held step is within 1.5% of the shaper's peak and the 30 fC
-step within 1.6% at all three corners (pkd_lin, schematic).
-
-The narrower drain switches leave the VBL kicks where the note
-peak-detector-reset-edge-kick.rst put them. The channel bench at tt
-(schematic, VBL saved as well) gives +1.2 / -0.9 mV within 0.5 us of a
-rising PKD_RST edge and +0.14 / -0.13 mV of a falling one.
+The 10 fC held step is within 2.5% of the shaper's peak and the 30 fC
+step within 2% at all three corners (pkd_lin at 3b17881, schematic).
+With no reset pair, the peak detector no longer connects to VBL, so
+PKD_RST edges can't kick it.

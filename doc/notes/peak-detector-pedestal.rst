@@ -4,10 +4,11 @@ Peak detector pedestal after reset
 Failing case
 ------------
 
-In pkd_lin (schematic) PKD_OUT rose from its reset level by 53.4 mV at
-tt and 58.3 mV at ss_cold within 0.5 us of each release, with no event.
-Every event had to make up that step before anything was held, so the
-1 fC held step came out 17.4% low at tt and 16.6% low at ss_cold.
+In ``pkd_lin`` at fd3bae7 (schematic) PKD_OUT rose from its reset level
+by 53.4 mV at tt and 58.3 mV at ss_cold within 0.5 us of each release,
+with no event. Every event had to make up that step before anything
+was held, so the 1 fC held step came out 17.4% low at tt and 16.6% low
+at ss_cold.
 
 Cause
 -----
@@ -18,48 +19,50 @@ pair had to steer 0.5 uA of its 1 uA tail into MD. That left HOLD about
 which put HOLD about 12 mV below VBL in reset and 12 mV above vsh in
 tracking.
 
-Two smaller effects showed up once those were removed. When the sink
-was switched off, G still sat where MD carried 0.5 uA, and the charge
-that MD passed while G rose went through MC onto HOLD. With the peak
-detector alone (schematic) that lifted HOLD by 15 to 20 mV from tt to
-ff_hot, which the loop can never take back. Also, the drain of
-MT4 is G, which sits near VDD - 0.35 V in tracking and near
-VDD - Vsg(MD) at 0.5 uA in reset. MT4 therefore mirrors about 2% less
-in tracking, and the tracking pair settles about 9 nA out of balance,
-or about 2.5 mV (operating point of the peak detector alone, ss_cold).
+Once the sink was balanced, two more effects showed. When the sink was
+switched off, G still sat where MD carried 0.5 uA, and the charge that
+MD passed while G rose went through MC onto HOLD, 15 to 20 mV that the
+loop can never take back. And the reset pair compared HOLD with VBL
+while tracking compares it with vsh, which rests up to 16.6 mV from
+VBL (ff_hot), so the step at release still held the shaper's baseline
+offset and the offset between the two pairs.
 
 Fix
 ---
 
-A copy of the sink (MSG) now draws the sink current from G during
-reset, so MD carries it while the pair stays balanced. All four input
-devices are W/L 1/2.
+The input pair (MT1, MT2, W/L 1/2 each) now compares IN with HOLD in
+reset as well as in tracking, so there is no reset pair, no drain
+switch and no VBL connection in the peak detector. PKD_RST only turns
+on two sinks: MS (0.5 uA) on HOLD, and MSG, a copy of it on G, so that
+MD carries the sink current while the pair stays balanced. HOLD
+therefore settles in reset where tracking leaves it.
 
 MS and MSG share the gate node NS. MNP ties NS to IB during reset. When
 PKD_RST falls, MNR hands NS to MNQ (about 0.1 uA from IB), which ramps
 NS to VSS in about 0.6 us. The two currents fade together, so G rises
-under loop control and nothing lifts HOLD. The reset switch MR is gone,
-because MS is off outside reset.
+under loop control and nothing lifts HOLD. MSG is 4.5% wider than MS,
+which centres the reset level on the tracking level over the corners,
+because MT4 mirrors a little less in tracking than in reset, where its
+drain sits lower.
 
-MSG is 1.5% wider than MS (W 2.03 against 2 um), so the reset pair
-keeps the small imbalance that MT4 leaves the tracking pair with. Each
-percent of mismatch between MS and MSG moves the reset level by about
-0.9 mV.
+``pkd_lin`` at 3b17881 (schematic) gives the
+figures below. ``pedestal_mv`` is the worst step of the five releases
+after power-up, 1 us after each release, and ``channel`` checks the
+same step after each of its four releases against 5 mV.
 
-Because HOLD settles on VBL in reset and on vsh in tracking, the step
-at PKD_OUT also contains the shaper's baseline offset (vsh - VBL).
-pkd_lin prints the whole step (pedestal_mv), the offset
-(vsh_offset_mv) and the peak detector's own share (pedestal_own_mv),
-each as the worst of the five releases after power-up.
+==========  ===========  ==================  ===================
+Corner      pedestal_mv  held_error_1fc_pct  held_error_10fc_pct
+==========  ===========  ==================  ===================
+tt          -0.60        -2.79               -2.31
+ss_cold     +1.23        -1.50               -2.47
+ff_hot      -2.25        -3.48               -2.25
+==========  ===========  ==================  ===================
 
-==========  ===============  ===========  =============  ==================
-Corner      pedestal_own_mv  pedestal_mv  vsh_offset_mv  held_error_1fc_pct
-==========  ===============  ===========  =============  ==================
-tt          +0.49            -6.71        -6.84          -1.27
-ss_cold     +1.76            +6.64        +4.97          -0.67
-ff_hot      -1.71            -18.34       -16.63         -1.95
-==========  ===============  ===========  =============  ==================
+Because the reset level now follows vsh, the reset check of
+``channel`` compares PKD_OUT 1 us into its last reset with the level
+at the end of that reset, not with the level held through power-up.
+The shaper's undershoot 10 us after a 10 fC event (about 5 mV at tt)
+would otherwise count as a reset error.
 
-The shaper offset is outside the peak detector. Note that PKD_OUT can
-only sit within 5 mV of its reset level 1 us after a release if vsh
-rests within about 3 mV of VBL.
+Each percent of mismatch between MS and MSG moves the reset level by
+about 0.9 mV.
