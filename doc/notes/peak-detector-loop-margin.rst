@@ -34,11 +34,12 @@ The crossover was lowered and G was made lighter:
 
 - The input devices went from W/L 4/1 to 1/2, which lowers gm and
   narrows the drain on G.
-- MD and MC went from L 1 to 0.5.
+- MD and MC went to W/L 1/1 (from 0.42/1), and the extra gate on G
+  is paid for by the lighter drain side.
 - The hold capacitor went from 11 x 11 um (0.25 pF) to 13 x 13 um
   (0.34 pF). The 1 uA tail slews it at 2.9 V/us, above the 2.4 V/us of
   a 30 fC pulse.
-- The reset pair and its eight drain switches went with the fix in
+- The reset pair and its twelve drain switches went with the fix in
   peak-detector-pedestal.rst, which took the last switch capacitance
   off G.
 
@@ -46,19 +47,19 @@ A longer mirror (MT3 and MT4 at L = 4) would have lowered the pedestal,
 but the larger diode gate at DT cost margin at 5 nA, so the mirror
 stays at W/L 1/1.
 
-The stab bench at 3b17881 gives the margins below (schematic). It
-prints each sink as pm_pkd_5na_deg and so on, and pm_pkd_deg is the
-worst of the three.
+The stab bench at e1c14e8 gives the margins below (schematic). It prints
+each sink as pm_pkd_5na_deg and so on, and pm_pkd_deg is the worst of
+the three.
 
 ==========  ========  =========  ==========
 Corner      5 nA      50 nA      500 nA
 ==========  ========  =========  ==========
-tt          68.2      81.5       84.9
-ss_cold     70.0      82.7       85.9
-ff_hot      67.2      80.2       84.2
+tt          52.8      74.7       83.5
+ss_cold     55.3      76.7       84.7
+ff_hot      50.9      72.7       82.6
 ==========  ========  =========  ==========
 
-The 10 fC held step is within 2.5% of the shaper's peak and the 30 fC
-step within 2% at all three corners (pkd_lin at 3b17881, schematic).
+The 10 fC held step is within 1.7% of the shaper's peak and the 30 fC
+step within 1.6% at all three corners (pkd_lin at e1c14e8, schematic).
 With no reset pair, the peak detector no longer connects to VBL, so
 PKD_RST edges can't kick it.

@@ -45,18 +45,18 @@ which centres the reset level on the tracking level over the corners,
 because MT4 mirrors a little less in tracking than in reset, where its
 drain sits lower.
 
-``pkd_lin`` at 3b17881 (schematic) gives the
-figures below. ``pedestal_mv`` is the worst step of the five releases
-after power-up, 1 us after each release, and ``channel`` checks the
-same step after each of its four releases against 5 mV.
+``pkd_lin`` and ``channel`` at e1c14e8 (schematic) give the figures
+below. ``pedestal_mv`` is the worst step of the five releases of
+``pkd_lin``, 1 us after each release, and ``channel`` checks the same
+step after each of its four releases against 5 mV.
 
-==========  ===========  ==================  ===================
-Corner      pedestal_mv  held_error_1fc_pct  held_error_10fc_pct
-==========  ===========  ==================  ===================
-tt          -0.60        -2.79               -2.31
-ss_cold     +1.23        -1.50               -2.47
-ff_hot      -2.25        -3.48               -2.25
-==========  ===========  ==================  ===================
+==========  ===========  ==================  ===================  ================
+Corner      pedestal_mv  held_error_1fc_pct  held_error_10fc_pct  channel pedestal
+==========  ===========  ==================  ===================  ================
+tt          +0.37        -0.35               -1.50                +0.67 mV
+ss_cold     +0.72        +0.73               -1.64                +0.86 mV
+ff_hot      -0.86        -0.95               -1.43                -0.91 mV
+==========  ===========  ==================  ===================  ================
 
 Because the reset level now follows vsh, the reset check of
 ``channel`` compares PKD_OUT 1 us into its last reset with the level
@@ -64,5 +64,12 @@ at the end of that reset, not with the level held through power-up.
 The shaper's undershoot 10 us after a 10 fC event (about 5 mV at tt)
 would otherwise count as a reset error.
 
-Each percent of mismatch between MS and MSG moves the reset level by
-about 0.9 mV.
+The level in reset still carries the mismatch of the charging mirror
+(MD, MC) and of the two sinks, because 0.5 uA flows through them. The
+fade after the release removes it, since the loop then settles with no
+current, so PKD_OUT reaches the tracking level within 1 us of every
+release. ``pkd_lin`` over five mismatch samples at tt gave steps of
++0.4, -0.3, -2.3, +11.9 and -7.1 mV at release (W/L 1/1 for MD and
+MC; +24.3 mV at worst with the first W/L 0.42/0.5). A readout that
+needs the zero-signal level should therefore take it after the
+release, not during reset.
