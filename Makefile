@@ -8,7 +8,7 @@ JOBS ?= 8
 CONFIG := signoff/argrim.toml
 
 LEAVES := krummenacher csa shaper_hp shaper_int comparator peak_detector bias
-BENCHES := channel tran noise leak calib trim power stab startup pkd_lin model logic
+BENCHES := channel tran noise leak calib trim threshold power stab startup pkd_lin model logic
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COSIM := build/rtl/sar_cal_cosim.so
@@ -59,6 +59,9 @@ build/layout/comparator.gds: layout/comparator.tcl layout/route.tcl
 # Run one bench at one corner
 $(BENCHES): netlist rtl layout
 	signoff sim $(CONFIG) $@ $(SIM_FLAGS) -j $(JOBS) --out build/sim/$@-$(CORNER)
+
+# The threshold bench belongs to the comparator core's own configuration
+threshold: CONFIG := signoff/comparator.toml
 
 # Measurement tests, then the whole sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -19,6 +19,8 @@ set dev(switch) [route::device dac_switch sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15
 set dev(inv_p) [route::device inv_p sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 guard 1 botc 0}]
 set dev(inv_n) [route::device inv_n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 1 botc 0}]
 set dev(pass_n) [route::device pass_n sky130_fd_pr__nfet_01v8 {w 1 l 0.15 guard 1 botc 0}]
+set dev(pass_p) [route::device pass_p sky130_fd_pr__pfet_01v8 {w 1 l 0.15 guard 1 botc 0}]
+set dev(hold_n) [route::device hold_n sky130_fd_pr__nfet_01v8 {w 4 l 8 nf 2 guard 1 botc 0}]
 set dev(load_p) [route::device load_p sky130_fd_pr__pfet_01v8 {w 4 l 2 guard 1 botc 0}]
 set dev(out_p) [route::device out_p sky130_fd_pr__pfet_01v8 {w 1 l 0.5 guard 1 botc 0}]
 set dev(fold_n) [route::device fold_n sky130_fd_pr__nfet_01v8 {w 2 l 2 guard 1 botc 0}]
@@ -347,6 +349,8 @@ set specs {}
 foreach {gate out} {CAL CALN T0 T0N T1 T1N T2 T2N T3 T3N T4 T4N} {
     lappend specs [list mos_item inv_p [list $gate] [list $out VDD] VDD]
 }
+lappend specs [list mos_item pass_p CAL {VTH ref} VDD]
+lappend specs [list mos_item pass_p CALN {VBL ref} VDD]
 lappend specs {space 1.0}
 foreach {gate out} {CAL CALN T0 T0N T1 T1N T2 T2N T3 T3N T4 T4N} {
     lappend specs [list mos_item inv_n [list $gate] [list $out VSS] VSS]
@@ -356,15 +360,17 @@ lappend specs [list mos_item pass_n CAL {VBL ref} VSS]
 lassign [build_row $specs 0.6 0.0 $keepouts] items terms height
 set p_left 1e9
 set p_right -1e9
+set p_top 0.0
 foreach item $items {
     lassign $item kind name x y
-    if {$kind eq "cell" && $name eq "inv_p"} {
-        lassign [dict get $dev(inv_p) bbox] bx1 by1 bx2 by2
+    if {$kind eq "cell" && $name in {inv_p pass_p}} {
+        lassign [dict get $dev($name) bbox] bx1 by1 bx2 by2
         set p_left [expr {min($p_left, $x + $bx1)}]
         set p_right [expr {max($p_right, $x + $bx2)}]
+        set p_top [expr {max($p_top, $by2 - $by1)}]
     }
 }
-lappend items [list call [list well_cover $p_left $p_right 0.0 [expr {$by2 - $by1}]] 0.0 0.0]
+lappend items [list call [list well_cover $p_left $p_right 0.0 $p_top] 0.0 0.0]
 route::add_row $items $terms $height 0.0
 
 # Trim DAC
@@ -412,6 +418,8 @@ foreach {top bottom} {
 } {
     lappend specs [list res_item $top $bottom]
 }
+lappend specs {space 1.5}
+lappend specs [list mos_item hold_n {} {VSS VSS VSS} VSS {ref 0 1}]
 lassign [build_row $specs 0.6 1.0] items terms height
 route::add_row $items $terms $height 0.0
 

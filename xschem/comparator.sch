@@ -189,13 +189,32 @@ C {lab_pin.sym} 1070 370 0 1 {name=l111 sig_type=std_logic lab=VTH}
 C {lab_pin.sym} 1030 400 0 0 {name=l112 sig_type=std_logic lab=CALN}
 C {lab_pin.sym} 1070 430 0 1 {name=l113 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1070 400 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {W/L 1/0.15: pass gate, nfet only because |Vtp| near 1 V} 1120 380 0 0 0.20 0.20 {}
+T {W/L 1/0.15: nfet half of the VTH switch, carries it up to about 1 V} 1120 380 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1650 400 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1670 370 0 1 {name=l115 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 1630 400 0 0 {name=l116 sig_type=std_logic lab=CAL}
 C {lab_pin.sym} 1670 430 0 1 {name=l117 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1670 400 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {W/L 1/0.15: same as M27} 1720 380 0 0 0.20 0.20 {}
+T {W/L 1/0.15: same as M27, for VBL in calibration} 1720 380 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2250 400 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2270 370 0 1 {name=l401 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 2230 400 0 0 {name=l402 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 2270 430 0 1 {name=l403 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2270 400 0 1 {name=l404 sig_type=std_logic lab=VDD}
+T {W/L 1/0.15: pfet half of the VTH switch, carries it above 1 V where the nfet stops} 2320 380 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2850 400 0 0 {name=M42 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2870 370 0 1 {name=l405 sig_type=std_logic lab=VBL}
+C {lab_pin.sym} 2830 400 0 0 {name=l406 sig_type=std_logic lab=CALN}
+C {lab_pin.sym} 2870 430 0 1 {name=l407 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2870 400 0 1 {name=l408 sig_type=std_logic lab=VDD}
+T {W/L 1/0.15: same as M41, for VBL in calibration} 2920 380 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3450 400 0 0 {name=M43 L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3470 370 0 1 {name=l409 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3430 400 0 0 {name=l410 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 3470 430 0 1 {name=l411 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3470 400 0 1 {name=l412 sig_type=std_logic lab=VSS}
+T {W/L 8/8 nf=2: 0.5 pF gate capacitor on ref, keeps the pair's kickback on it under 1 mV} 3520 380 0 0 0.20 0.20 {}
+T {A MIM here would lie under the router's metal 3 tracks and metal 4 spines. ref stays above 0.75 V, so the channel is always inverted.} 3520 420 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 600 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 570 0 1 {name=l119 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -320 600 0 0 {name=l120 sig_type=std_logic lab=CAL}

@@ -82,7 +82,7 @@ Pass the tests (the measurement tests, then `signoff run` on every configuration
 
     python3 -m pip install numpy scipy pytest matplotlib && make test
 
-`make` netlists the leaf schematics into `build/xschem`, builds the calibration logic for d_cosim into `build/rtl` and draws the comparator core into `build/layout`. Each bench runs alone at one corner through `signoff sim`, for example `make tran CORNER=ss_cold`. The benches are `channel`, `tran`, `noise`, `leak`, `calib`, `trim`, `power`, `stab`, `startup`, `pkd_lin`, `model` and `logic`, and `TEMP`, `SEED` and `SAMPLES` can be given where they apply. Results land in `build/sim/BENCH-CORNER/`.
+`make` netlists the leaf schematics into `build/xschem`, builds the calibration logic for d_cosim into `build/rtl` and draws the comparator core into `build/layout`. Each bench runs alone at one corner through `signoff sim`, for example `make tran CORNER=ss_cold`. The benches are `channel`, `tran`, `noise`, `leak`, `calib`, `trim`, `threshold`, `power`, `stab`, `startup`, `pkd_lin`, `model` and `logic`, and `TEMP`, `SEED` and `SAMPLES` can be given where they apply. Results land in `build/sim/BENCH-CORNER/`.
 
 Other targets:
 
@@ -95,7 +95,7 @@ Other targets:
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges and records them in `runs/crossings` |
 | `make datasheet` | redraws the plots and the results tables from the last sign-off runs |
 
-The calib deck, the longest, took 89 s of CPU on one ngspice thread at tt (measured with `/usr/bin/time` while other simulations ran on the machine). A whole `make test` took 24 minutes on 8 cores here.
+The calib and channel decks, the longest, each took 40 s of CPU on one ngspice thread at tt, timed with `/usr/bin/time` on the decks that `signoff sim` wrote at commit 290f277 while other simulations ran on the machine.
 
 The symbols in `xschem/*.sym` were made from the schematics by `make symbols` (xschem's make_symbol). The results tables in this file and in `doc/datasheet.md` are written by `doc/results.py`, and the plots by `doc/plots.py`.
 
