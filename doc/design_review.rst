@@ -115,7 +115,7 @@ These faults were found while the first cut was integrated, and each got the sam
    * - 18
      - Each peak reset dumped the held charge into VBL, which the whole array shares through 10 kohm (+27 mV after 10 fC).
      - serious
-     - The hold node is reset into a sink, and during reset the tracking OTA compares it with VBL through a gate only.
+     - The hold node is reset into a sink, which returns the charge to VSS. The peak detector no longer connects to VBL at all since finding 27.
      - ``channel`` at every corner (peak reset check).
    * - 19
      - At ss_cold and 1.7 V the nfet that bypasses the CSA's fold-bias filter during reset can't pass 1.05 V, so the fold sinks start under-biased and the 10 fC events of ``channel`` give no pulse.
@@ -182,3 +182,13 @@ The benches, measurements and three blocks of the first landing were read again 
      - serious
      - A 0.34 pF hold capacitor, W/L 1/2 input devices and a lighter OTA output node.
      - ``stab`` at every corner, whose ``pm_pkd_deg`` is the worst of 5, 50 and 500 nA.
+   * - 29
+     - The comparator's VTH/VBL select was one nfet on each side with nothing on the reference node. At ss_cold with a 2 mV/us input, HIT toggled three times at each crossing of VTH = 1.05 V, and at VTH = 1.25 V the trip lay 50.6 mV (3.5 fC) low, because the nfet could not pass the level (``threshold``, extracted core).
+     - serious
+     - Complementary switches on both sides and a 0.5 pF gate capacitor on the reference node, drawn in the core's layout.
+     - ``threshold`` on the extracted core at every corner, with the project row ``threshold_clean`` in ``signoff/comparator.toml``.
+   * - 30
+     - The 32 cycles that ``sar_cal`` waited after the release left the shaper baseline moving by up to 2.28 mV (0.14 fC) between the MSB decision and the threshold ramps (``calib`` over 10 samples at tt), more than a fifth of the offset limit.
+     - serious
+     - The wait is 64 cycles, and ``calib`` prints the drift. Part of it stays, because the compensator's slow loop still swings the CSA output after the release in some samples.
+     - ``calib`` over 10 samples at every corner with the project row ``cal_settled`` (at most 0.06 fC), which stands in ``signoff/pending`` while it is missed.

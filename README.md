@@ -20,8 +20,8 @@ Argrim is a self-calibrating pixel readout channel for hybrid CdZnTe gamma camer
 | csa | folded-cascode charge amplifier with a PMOS input pair, Cf = 100 fF, injection capacitor and reset switch |
 | shaper_hp | CR high-pass with a gain of 1.5 and a gm-C feedback element |
 | shaper_int | RC low-pass as a gm-C integrator with a gain of 2.85, baseline held at VBL |
-| comparator | continuous-time two-stage comparator, cal select, 31 trim units and a half unit |
-| peak_detector | OTA and pfet charging device onto a MIM hold capacitor, reset switch and unity-gain output buffer |
+| comparator | continuous-time two-stage comparator, complementary cal select onto a held reference node, 31 trim units and a half unit |
+| peak_detector | OTA and pfet charging device onto a MIM hold capacitor, reset sinks that fade after the release, and a unity-gain output buffer |
 | bias | mirrors from IREF for every block |
 | sar_cal | calibration logic in SystemVerilog, co-simulated through ngspice d_cosim with Verilator |
 

@@ -12,8 +12,8 @@ Each pixel calibrates its own threshold at power-up. While CAL is high the compa
 | IN | analog in | about 0.65 V | detector anode, through the bump pad |
 | TEST | analog in | 0 to VDD | a falling step of dV injects 20 fF times dV of electrons |
 | IREF | current in | 1 uA into the pin | reference current for every bias |
-| VBL | analog in | 0.8 V | baseline reference, shared by the array, gate loads only |
-| VTH | analog in | VBL plus the threshold | threshold reference, shared by the array, gate loads only |
+| VBL | analog in | 0.8 V | baseline reference, shared by the array, no DC load; the comparator's 0.5 pF reference node is switched onto it while CAL is high |
+| VTH | analog in | VBL plus the threshold | threshold reference, shared by the array, no DC load; about 0.5 pF of the comparator's reference node is switched onto it when CAL falls |
 | CLK | digital in | 1 MHz | calibration clock |
 | RSTN | digital in | low in reset | holds the front end in reset through power-up; its rising edge starts calibration |
 | PKD_RST | digital in | high to reset | clears the peak detector |
@@ -105,4 +105,4 @@ The drawn comparator core is shown below, from the GDS that `make layout` writes
 
 ## Limitations
 
-Every figure that misses its limit is listed with its reason in `signoff/pending`, which CI prints on every run. The equivalent noise charge is the largest of these: the DC feedback transconductor of the high-pass stage and the attenuated transconductors of the integrator add far more noise than the plan allowed, and their redesign is open.
+Every figure that misses its limit is listed with its reason in `signoff/pending`, which CI prints on every run. Each CAL edge moves about 0.5 pF times (VTH - VBL) of charge (22 fC at a 45 mV threshold) between VTH and VBL in every pixel, which the periphery's drivers must absorb across the array. That exchange is not simulated for an array. The equivalent noise charge is the largest of these: the DC feedback transconductor of the high-pass stage and the attenuated transconductors of the integrator add far more noise than the plan allowed, and their redesign is open.
