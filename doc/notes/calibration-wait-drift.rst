@@ -40,9 +40,21 @@ calib and power benches start their events after it. ``calib`` prints
 the drift as ``drift_fc``, and the project row ``cal_settled`` holds it
 to 0.06 fC at every corner over 10 samples.
 
-At 290f277, ``calib`` over 10 samples at tt still gives 0.096 fC in
-sample 1 and 0.067 fC in sample 5, because there the CSA output is
-still returning from its swing when the ramps run. A longer wait does
-not fit the 100 us limit, so the remaining drift has to come out of
-the compensator's slow loop, whose damping and acquisition in reset
-are open, and ``cal_settled`` stands in ``signoff/pending`` until then.
+The sign-off run at 09af3e3 (``calib`` over 10 samples at every
+corner, comparator core extracted) still gives the drifts below in the
+samples where the CSA output is still returning from its swing when
+the ramps run. Samples 6 and 9 give no figure at any corner, because
+the CSA sits in its second state there.
+
+==========  ==================  ==================
+Corner      Worst drift         Sample
+==========  ==================  ==================
+tt          0.108 fC            1
+ss_cold     0.119 fC            7
+ff_hot      0.065 fC            4
+==========  ==================  ==================
+
+A longer wait does not fit the 100 us limit, so the remaining drift
+has to come out of the compensator's slow loop, whose damping and
+acquisition in reset are open, and ``cal_settled`` stands in
+``signoff/pending`` until then.

@@ -44,14 +44,14 @@ Hold RSTN low while the supply ramps, and keep it low until the supply and IREF 
 | 81 | CAL is cleared |
 | 82 | CAL_DONE is set and the logic idles until the next reset |
 
-With a 1 MHz clock CAL_DONE rises 81.5 us after the release (specification limit 100 us). The wait is long because the CSA leaves its reset clamp with a slow decay, and the shaper baseline keeps moving by up to 2.3 mV for tens of microseconds after the release. A search that starts after 32 cycles sees a baseline up to 0.14 fC away from the one that the threshold later sits on.
+With a 1 MHz clock CAL_DONE rises 81.5 us after the release (specification limit 100 us). The wait is long because the CSA leaves its reset clamp with a slow return, and the shaper baseline keeps moving by a few millivolts for tens of microseconds after the release. A search that started after 32 cycles saw a baseline up to 0.14 fC away from the one that the threshold later sits on (`calib` over 10 samples at tt, schematic with the comparator core extracted, at fd3bae7), and after 64 cycles the worst sample still sees 0.12 fC (ss_cold, sign-off run at 09af3e3), which `signoff/pending` lists.
 
 Hold PKD_RST high through power-up and calibration, and pulse it before every event whose peak you read, because the peak detector otherwise keeps the largest excursion since its last reset. A pulse of 1 us clears a 30 fC peak. During reset PKD_OUT follows the shaper baseline, and within 1 us after PKD_RST falls it settles at the zero-signal tracking level, within 1 mV of its level in reset at every corner (`channel`, schematic). Under mismatch the level in reset can differ from the tracking level by several millivolts, so take the zero-signal level after the release, not during reset, and start events at least 1 us after it.
 
 ## Performance
 
 <!-- results begin -->
-These tables were written by `doc/results.py` from the `signoff run` of each configuration at commit ab448b4.
+These tables were written by `doc/results.py` from the `signoff run` of each configuration at commit 09af3e3.
 
 Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, with the comparator core extracted from its layout.
 
@@ -59,34 +59,36 @@ Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, wi
 |---|---|---|---|---|---|---|---|
 | Whole channel from power-up: calibrates, hits above threshold only, holds and resets the peak (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole channel from power-up: calibrates, hits above threshold only, holds and resets the peak (every corner) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Equivalent noise charge, 1 pF detector, 3 nA leakage, from .noise on the transistors | at most 250 | 2568.1 | e- | ff_hot | 2422.4 | 2568.1 | missed on the schematic |
-| Charge gain at the shaper output, 15 mV/fC +-20% | at least 12, at most 18 | 17.338 | mV/fC | ff_hot | 14.091 | 17.338 | met on the schematic |
-| Peaking time at the shaper output, 0.5 us +-25% | at least 0.375, at most 0.625 | 0.55578 | us | ss_cold | 0.47473 | 0.55578 | met on the schematic |
+| Equivalent noise charge, 1 pF detector, 3 nA leakage, from .noise on the transistors | at most 250 | 2567.6 | e- | ff_hot | 2422.3 | 2567.6 | missed on the schematic |
+| Charge gain at the shaper output, 15 mV/fC +-20% | at least 12, at most 18 | 17.332 | mV/fC | ff_hot | 14.084 | 17.332 | met on the schematic |
+| Peaking time at the shaper output, 0.5 us +-25% | at least 0.375, at most 0.625 | 0.55546 | us | ss_cold | 0.47501 | 0.55546 | met on the schematic |
 | CSA output DC shift as leakage steps from 0 to 10 nA | at most 150 | 4.6318 | mV | ss_cold | 4.1824 | 4.6318 | met on the schematic |
-| Charge gain change as leakage steps from 0 to 10 nA | at most 5 | 0.26081 | % | ff_hot | 0.076169 | 0.26081 | met on the schematic |
+| Charge gain change as leakage steps from 0 to 10 nA | at most 5 | 0.26083 | % | ff_hot | 0.076183 | 0.26083 | met on the schematic |
 | Input-referred threshold offset after calibration, worst seed, extracted comparator core | at most 0.3 |  | fC |  |  |  | not measured |
 | Input-referred threshold offset before trim (reported) | no limit |  | fC |  |  |  | not measured (stretch) |
 | Calibration finished after reset release | at most 100 |  | us |  |  |  | not measured |
-| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV) | at least 50 | 62.349 | mV | tt | 62.349 | 62.969 | met on the schematic |
-| Supply power, idle after calibration | at most 160 | 145.31 | uW | tt | 145.31 | 145.31 | met on the schematic |
-| Peak-detector output, largest deviation from the straight line over 1 to 30 fC, in % of the 30 fC output | at most 1 | 0.3397 | % | tt | 0.3397 | 0.3397 | met on the schematic (stretch) |
-| Equivalent noise charge under the binding conditions, stretch | at most 220 | 2568.1 | e- | ff_hot | 2422.4 | 2568.1 | missed on the schematic (stretch) |
-| Phase margin of the charge amplifier loop with the 1 pF detector | at least 45 | 73.398 | deg | ss_cold | 73.398 | 91.524 | met on the schematic |
-| Phase margin of the shaper's high-pass amplifier loop | at least 45 | 53.08 | deg | ff_hot | 53.08 | 56.851 | met on the schematic |
-| Phase margin of the peak detector's tracking loop | at least 45 | 58.751 | deg | ff_hot | 58.751 | 62.751 | met on the schematic |
-| From the supply ramp to bias currents within 5% and CSA output and shaper baseline within 5 mV of their final values | at most 50 | 20.069 | us | ff_hot | 20.029 | 20.069 | met on the schematic |
-| Verilog-A model against the transistors, shaper peak amplitude at 10 fC | at most 5 | 3.2486 | % | tt | 3.0821 | 3.2486 | met on the schematic |
+| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV) | at least 50 | 62.347 | mV | tt | 62.347 | 62.967 | met on the schematic |
+| Supply power, idle after calibration | at most 160 | 143.37 | uW | tt | 143.37 | 143.37 | met on the schematic |
+| Peak-detector output, largest deviation from the straight line over 1 to 30 fC, in % of the 30 fC output | at most 1 | 0.41275 | % | tt | 0.41275 | 0.41275 | met on the schematic (stretch) |
+| Equivalent noise charge under the binding conditions, stretch | at most 220 | 2567.6 | e- | ff_hot | 2422.3 | 2567.6 | missed on the schematic (stretch) |
+| Phase margin of the charge amplifier loop with the 1 pF detector | at least 45 | 73.397 | deg | ss_cold | 73.397 | 91.519 | met on the schematic |
+| Phase margin of the shaper's high-pass amplifier loop | at least 45 | 53.088 | deg | ff_hot | 53.088 | 56.864 | met on the schematic |
+| Phase margin of the peak detector's tracking loop | at least 45 | 50.916 | deg | ff_hot | 50.916 | 55.324 | met on the schematic |
+| From the supply ramp to bias currents within 5% and CSA output and shaper baseline within 5 mV of their final values | at most 50 | 20.068 | us | ff_hot | 20.026 | 20.068 | met on the schematic |
+| Verilog-A model against the transistors, shaper peak amplitude at 10 fC | at most 5 | 3.1792 | % | tt | 3.0987 | 3.1792 | met on the schematic |
 | Self-checking bench of the calibration logic around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 4.384 | ns | tt | 4.384 | 4.384 | met |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.164 | ns | tt | 0.164 | 0.164 | met |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 4.385 | ns | tt | 4.385 | 4.385 | met |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.158 | ns | tt | 0.158 | 0.158 | met |
+| Shaper baseline drift between the MSB decision and the threshold ramps, a fifth of the offset limit | at most 0.06 |  | fC |  |  |  | not measured |
 
 Comparator core (`signoff/comparator.toml`): extracted from its layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV), on the extracted core | at least 50 | 62.344 | mV | tt | 62.344 | 62.964 | met |
+| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV), on the extracted core | at least 50 | 62.343 | mV | tt | 62.343 | 62.963 | met |
+| Extra comparator output edges over slow and fast input crossings, VTH from VBL + 20 mV to 1.25 V through 10 kohm, on the extracted core | at most 0 | 0 |  | tt | 0 | 0 | met |
 <!-- results end -->
 
 ## Plots
