@@ -106,6 +106,7 @@ crossings: netlist rtl layout
 	python3 -m meas.record build/sim/crossings runs/crossings "make crossings"
 
 # Redraw the datasheet plots and results tables from the last sign-off runs
-datasheet:
+datasheet: layout
 	python3 doc/plots.py
 	python3 doc/results.py
+	$(PYTHON_EXE) doc/layout_plot.py

@@ -101,7 +101,7 @@ The plots below are drawn by `doc/plots.py` from the same sign-off run as the ta
 
 ![Comparator trip point against trim code](plots/trim_transfer.png)
 
-The drawn comparator core is shown below, from the GDS that `make layout` writes.
+The drawn comparator core is shown below, drawn by `doc/layout_plot.py` from the GDS that `make layout` writes from the layout script of commit c032e4c.
 
 ![Comparator core layout](plots/comparator_layout.png)
 
