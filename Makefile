@@ -14,6 +14,8 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COSIM := build/rtl/sar_cal_cosim.so
 
 export TMPDIR := /tmp
+# The kit's xschemrc, which xschem/xschemrc sources, takes the kit's name from PDK
+export PDK ?= sky130A
 
 SIM_FLAGS := --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(SEED),--seed $(SEED)) $(if $(SAMPLES),--samples $(SAMPLES))
 
