@@ -15,7 +15,8 @@ CALN, XM28 from VBL with gate CAL, W/L 1/0.15), and nothing but the
 gate of XM7 and the switch diffusions loaded ``ref``. The threshold
 bench (``bench/threshold.sp``) ramps IN through 10 kohm at 2 mV/us, as
 near the top of a pulse that just crosses the threshold, and then with
-a 300 mV/us edge each way. At ss_cold (ss, 1.7 V, 0 C) it gave:
+a 300 mV/us edge each way. Run on the core of fd3bae7 at ss_cold
+(ss, 1.7 V, 0 C), it gave:
 
 =============================  ================  ==========
 Threshold bench, ss_cold       Extracted core    Schematic
@@ -73,7 +74,8 @@ pfets under one well, and XM43 sits to the right of the degeneration
 resistors in the input pair row. The core grows from 61.49 x 112.00 um
 to 61.49 x 112.05 um.
 
-After the fix, the threshold bench on the extracted core gives:
+After the fix, the threshold bench on the extracted core gives the
+figures below (sign-off run of signoff/comparator.toml at 09af3e3):
 
 ==========  =========================  ==========================
 Corner      ``threshold.extra_edges``  Largest trip error (mV)

@@ -97,7 +97,7 @@ Other targets:
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges and records them in `runs/crossings` |
 | `make datasheet` | redraws the plots, the results tables and the layout picture from the last sign-off runs and the drawn core |
 
-The calib and channel decks, the longest, each took 40 s of CPU on one ngspice thread at tt, timed with `/usr/bin/time` on the decks that `signoff sim` wrote at commit 290f277 while other simulations ran on the machine.
+The calib and channel decks, the longest, each took 40 s of CPU on one ngspice thread at tt, timed with `/usr/bin/time` on the decks that `signoff sim` wrote at commit 290f277 while other simulations ran on the machine. A whole `.ci/run` took 13 minutes on 8 cores, on a clean clone of commit 4008437 with an empty HOME.
 
 The symbols in `xschem/*.sym` were made from the schematics by `make symbols` (xschem's make_symbol). The results tables in this file and in `doc/datasheet.md` are written by `doc/results.py`, the plots by `doc/plots.py`, and the layout picture by `doc/layout_plot.py` (run with `$PYTHON_EXE`, which has the klayout module).
 
