@@ -192,3 +192,53 @@ The benches, measurements and three blocks of the first landing were read again 
      - serious
      - The wait is 64 cycles, and ``calib`` prints the drift. Part of it stays, because the compensator's slow loop still swings the CSA output after the release in some samples.
      - ``calib`` over 10 samples at every corner with the project row ``cal_settled`` (at most 0.06 fC), which stands in ``signoff/pending`` while it is missed.
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first cut and reviewed again in the same way. Its findings set the work on the front end and the shaper, so several of the benches that cover them are not built yet. Those parts stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The revised noise table put the compensator below the shot noise of the current that it carries, scaled thermal terms with the root of T, and left out ss_cold, where the shot terms peak. Recomputed, it gave 246 to 249 e- against 250.
+     - serious
+     - A compensating source driven by an integrating servo, so that I_K can fall to 0.3 nA, and a table at tt, ss_cold and ff_hot with shot terms growing with the root of the peaking time and thermal terms with T.
+     - ``noise`` at every corner prints the largest device contributions. The block totals against the table are not built yet (``noise-blocks`` in ``signoff/pending``).
+   * - 32
+     - A compensating source mirrored from the Krummenacher pair gives at most k I_K, so at 10 nA the pair steers fully and the CSA runs to its rail.
+     - serious
+     - The compensating device is driven by an integrating servo from the hold node, as in the first cut.
+     - ``leak`` at every corner at 0, 3 and 10 nA (shift 4.2 to 4.6 mV).
+   * - 33
+     - At the release the slow loop first sees the leakage, so the CSA drifts by some 200 mV at 3 nA while the search runs, and the code absorbs 0.75 to 2.5 fC.
+     - serious
+     - The compensator acquires the leakage while RSTN is low, with its tail and hold charging current boosted alike.
+     - ``startup`` and ``calib`` at 0, 3 and 10 nA as project rows, not built yet (``leak-start-rows`` in ``signoff/pending``). ``cal_settled`` shows the drift that remains at 3 nA.
+   * - 34
+     - With both shaper constants R times C the peaking time moves by +26% and -23% at the locked corners.
+     - serious
+     - The integrator's constant carries a share of C times T. Crossings that miss are listed.
+     - ``tran`` at every corner and ``make crossings`` (``runs/crossings``).
+   * - 35
+     - An integrator on pairs degenerated to gm R_s near 1 gives 82% of its linear current at the peak of 10 fC and 32% at 30 fC.
+     - serious
+     - gm R_s near 2 and no input attenuators.
+     - ``tran`` at 1, 10 and 30 fC and ``pkd_lin``. The integrator's peak current against its tail is not printed yet (``shaper-rebuild`` in ``signoff/pending``).
+   * - 36
+     - The currents of the hierarchy table summed to 86 uA, not 83 uA.
+     - minor
+     - Currents rebalanced to 84.5 uA (152 uW).
+     - ``power`` at tt (143.4 uW).
+   * - 37
+     - The revised table assumed a weak-inversion CSA pair and quiet fold sinks. Single devices of the kit give the pair alone 98.6 e- at tt and a bare fold sink 2.2 times the pair's noise power, and a small degenerated nfet pair an excess noise factor of 5.6 at 100 kHz.
+     - serious
+     - Degenerated, large fold sinks for the CSA line, a 4 pF Chp and a 2.6 pF integrating capacitor with large-area pairs for the shaper lines.
+     - ``noise`` at every corner. The front end and the shaper that carry this are not built yet (``front-end-rebuild`` and ``shaper-rebuild`` in ``signoff/pending``).
