@@ -21,12 +21,14 @@ rt3 t3 0 50
 ileak in 0 {leak}
 
 * Peak reset 1 us long, 4 us before each event; events of 1, 2, 5, 10, 20 and 30 fC every 20 us
+* A last reset of 2 us clears the 30 fC peak
 vpkr pkrs 0 pwl(0 {vdd} 4u {vdd} 4.005u 0
 + 20u 0 20.005u {vdd} 21u {vdd} 21.005u 0
 + 40u 0 40.005u {vdd} 41u {vdd} 41.005u 0
 + 60u 0 60.005u {vdd} 61u {vdd} 61.005u 0
 + 80u 0 80.005u {vdd} 81u {vdd} 81.005u 0
-+ 100u 0 100.005u {vdd} 101u {vdd} 101.005u 0)
++ 100u 0 100.005u {vdd} 101u {vdd} 101.005u 0
++ 115u 0 115.005u {vdd} 117u {vdd} 117.005u 0)
 rpkr pkrs pkd_rst 50
 isig in 0 pwl(0 0 5u 0 5.001u 0.1u 5.01u 0.1u 5.011u 0
 + 25u 0 25.001u 0.2u 25.01u 0.2u 25.011u 0

@@ -175,7 +175,7 @@ The benches, measurements and three blocks of the first landing were read again 
    * - 27
      - Released with no event, PKD_OUT rose from its reset level by 53.4 mV at tt and 58.3 mV at ss_cold (``pkd_lin``), so the 1 fC held step was 17% low. The reset sink unbalanced the reset pair, and the two input pairs had unequal widths.
      - serious
-     - The one input pair compares IN with HOLD in reset too, and a copy of the reset sink on the OTA output lets the charging mirror carry the sink current with the pair balanced. Both sinks fade over 0.6 us after the release.
+     - The one input pair compares IN with HOLD in reset too, and a copy of the reset sink on the OTA output lets the charging mirror carry the sink current with the pair balanced. Both sinks fade within 0.5 us after the release.
      - ``channel`` at every corner (PKD_OUT 1 us after each release within 5 mV of its level in reset) and ``pkd_lin``, which prints ``pedestal_mv`` and ``held_error_1fc_pct``.
    * - 28
      - ``stab`` measured the peak detector's tracking loop with a 50 nA sink only. At 5 nA, where every tracking phase ends, the margin was 33 to 38 degrees.

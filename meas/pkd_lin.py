@@ -12,6 +12,9 @@ RELEASES = (21.005e-6, 41.005e-6, 61.005e-6, 81.005e-6, 101.005e-6)
 RESET_LEVEL_BEFORE = 0.05e-6
 TRACKING_AFTER = 1e-6
 
+# A last reset, 2 us long, clears the 30 fC peak
+RESET_30FC = (115.005e-6, 1e-6, 117.005e-6)
+
 
 def measure(folder):
     path = folder / "pkd_lin.dat"
@@ -31,6 +34,10 @@ def measure(folder):
     # Tracking level against the reset level, worst release
     pedestals = [value_at(t, held, release + TRACKING_AFTER) - value_at(t, held, release - RESET_LEVEL_BEFORE) for release in RELEASES]
     figures["pedestal_mv"] = 1e3 * max(pedestals, key=abs)
+
+    # Held level 1 us into the last reset against its end
+    start, within, stop = RESET_30FC
+    figures["reset_30fc_mv"] = 1e3 * (value_at(t, held, start + within) - value_at(t, held, stop - RESET_LEVEL_BEFORE))
     return figures
 
 

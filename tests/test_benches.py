@@ -106,8 +106,9 @@ def test_startup_refuses_a_dead_start(table_writer, tmp_path, change, match):
         startup.measure(tmp_path)
 
 
-@pytest.mark.parametrize("pedestals", [(1e-3, -2.5e-3, 0.5e-3, 2e-3, -1e-3), (-1e-3, 2.5e-3, -0.5e-3, -2e-3, 1e-3)])
-def test_pkd_linearity(table_writer, tmp_path, pedestals):
+@pytest.mark.parametrize("pedestals, residual", [((1e-3, -2.5e-3, 0.5e-3, 2e-3, -1e-3), 3e-3),
+                                                ((-1e-3, 2.5e-3, -0.5e-3, -2e-3, 1e-3), -3e-3)])
+def test_pkd_linearity(table_writer, tmp_path, pedestals, residual):
     t = np.arange(0, 120e-6, 5e-9)
     starts = pkd_lin.EVENTS
     vsh = shaped(t, {start: 0.01465 * charge for charge, start in starts.items()}, base=0.803)
@@ -118,6 +119,9 @@ def test_pkd_linearity(table_writer, tmp_path, pedestals):
     # Each reset sits below or above the level that tracking settles to
     for release, pedestal in zip(pkd_lin.RELEASES, pedestals):
         held = held - np.where((t >= release - 1e-6) & (t < release), pedestal, 0.0)
+    # The last reset clears the 30 fC peak to a residual that has gone by its end
+    held = np.where((t >= 115.2e-6) & (t < 116.5e-6), 0.803 + residual, held)
+    held = np.where(t >= 116.5e-6, 0.803, held)
     table_writer("pkd_lin.dat", {"time": t, "v(xafe.vsh)": vsh, "v(xafe.vhp)": np.full_like(t, 1.1), "v(pkd_out)": held})
     print("measuring a synthetic run with pedestals", pedestals)
     figures = pkd_lin.measure(tmp_path)
@@ -129,6 +133,7 @@ def test_pkd_linearity(table_writer, tmp_path, pedestals):
     assert figures["held_error_1fc_pct"] == pytest.approx(-10, abs=0.05)
     assert figures["held_error_30fc_pct"] == pytest.approx(0, abs=0.05)
     assert figures["pedestal_mv"] == pytest.approx(1e3 * pedestals[1], abs=1e-3)
+    assert figures["reset_30fc_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
 
 
 def trip_tables(table_writer, lsb=3.9e-3, centre=0.8, dnl_at=None, delay=0.2e-6):

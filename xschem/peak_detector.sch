@@ -22,10 +22,10 @@ T {W/L 16/2: buffer mirror diode, wide for a low Vsg at 1.7 V} 890 760 0 0 0.25 
 T {W/L 16/2: buffer mirror output, sources the 2 pF column line} 1290 760 0 0 0.25 0.25 {}
 T {W/L 12 x 1/4: buffer tail, 3 uA, slews 2 pF at 1.5 V/us} 1690 760 0 0 0.25 0.25 {}
 T {W/L 0.42/0.5: RST inverter for MNR, no static current} 1290 1020 0 0 0.25 0.25 {}
-T {W/L 0.42/2: RST inverter pull-down} 1690 1020 0 0 0.25 0.25 {}
+T {W/L 0.42/2: RST inverter pull-down, weak because it drives only the gate of MNR} 1690 1020 0 0 0.25 0.25 {}
 T {W/L 0.42/0.5: ties the sink gate NS to IB during reset} 490 2060 0 0 0.25 0.25 {}
 T {W/L 0.42/0.5: hands NS to MNQ after reset} 890 2060 0 0 0.25 0.25 {}
-T {W/L 0.42/8: about 0.1 uA from IB, ramps NS to VSS in about 0.6 us so both sinks fade together} 1290 2060 0 0 0.25 0.25 {}
+T {W/L 0.42/8: 50 to 75 nA from IB, takes NS below the sinks' threshold in 0.3 to 0.45 us, so both sinks fade together} 1290 2060 0 0 0.25 0.25 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=VDD}
 C {lab_pin.sym} -600 0 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {iopin.sym} -600 40 0 0 {name=p3 lab=VSS}

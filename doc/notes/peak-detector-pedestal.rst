@@ -38,8 +38,9 @@ MD carries the sink current while the pair stays balanced. HOLD
 therefore settles in reset where tracking leaves it.
 
 MS and MSG share the gate node NS. MNP ties NS to IB during reset. When
-PKD_RST falls, MNR hands NS to MNQ (about 0.1 uA from IB), which ramps
-NS to VSS in about 0.6 us. The two currents fade together, so G rises
+PKD_RST falls, MNR hands NS to MNQ (50 to 75 nA from IB), which takes
+NS below the sinks' threshold in 0.3 to 0.45 us over the corners
+(peak detector alone, vsh through 5 kohm, schematic). The two currents fade together, so G rises
 under loop control and nothing lifts HOLD. MSG is 4.5% wider than MS,
 which centres the reset level on the tracking level over the corners,
 because MT4 mirrors a little less in tracking than in reset, where its
