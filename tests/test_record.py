@@ -95,3 +95,10 @@ def test_an_unstamped_run_is_refused(tmp_path, project):
     (tmp_path / "run").mkdir()
     with pytest.raises(MeasureError, match="missing"):
         commit_of(tmp_path / "run", project)
+
+
+def test_record_refuses_a_run_without_cell_files(tmp_path, project):
+    spec = finished_run(tmp_path / "run", project)
+    (spec / "calib" / "tt_sample_1" / "cells.spice").unlink()
+    with pytest.raises(MeasureError, match="cells.spice"):
+        record(tmp_path / "run", tmp_path / "runs" / "mc", "make mc CORNER=tt", project)

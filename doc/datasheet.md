@@ -46,7 +46,7 @@ Hold RSTN low while the supply ramps, and keep it low until the supply and IREF 
 
 With a 1 MHz clock CAL_DONE rises 81.5 us after the release (specification limit 100 us). The wait is long because the CSA leaves its reset clamp with a slow return, and the shaper baseline keeps moving by a few millivolts for tens of microseconds after the release. A search that started after 32 cycles saw a baseline up to 0.14 fC away from the one that the threshold later sits on (`calib` over 10 samples at tt, schematic with the comparator core extracted, at fd3bae7), and after 64 cycles the worst sample still sees 0.12 fC (ss_cold, sign-off run at 09af3e3), which `signoff/pending` lists.
 
-Hold PKD_RST high through power-up and calibration, and pulse it before every event whose peak you read, because the peak detector otherwise keeps the largest excursion since its last reset. A pulse of 1 us clears a 30 fC peak: 1 us into the reset PKD_OUT lies within 0.54 mV of its level at the end of a 2 us reset (`pkd_lin` at tt, ss_cold and ff_hot, schematic, figure `reset_30fc_mv`). During reset PKD_OUT follows the shaper baseline, and within 1 us after PKD_RST falls it settles at the zero-signal tracking level, within 1 mV of its level in reset at every corner (`channel` in the sign-off run at 09af3e3, schematic). Under mismatch the level in reset can differ from the tracking level by several millivolts, so take the zero-signal level after the release, not during reset, and start events at least 1 us after it.
+Hold PKD_RST high through power-up and calibration, and pulse it before every event whose peak you read, because the peak detector otherwise keeps the largest excursion since its last reset. A pulse of 1 us clears a 30 fC peak: 1 us into the reset PKD_OUT lies within 0.54 mV of its level at the end of a 2 us reset (`pkd_lin` at tt, ss_cold and ff_hot at e0eefa5, schematic, figure `reset_30fc_mv`). During reset PKD_OUT follows the shaper baseline, and within 1 us after PKD_RST falls it settles at the zero-signal tracking level, within 1 mV of its level in reset at every corner (`channel` in the sign-off run at 09af3e3, schematic). Under mismatch the level in reset can differ from the tracking level by several millivolts, so take the zero-signal level after the release, not during reset, and start events at least 1 us after it.
 
 ## Performance
 
