@@ -26,6 +26,8 @@ vprobe_csa csa_load csa_drive dc 0 ac 1
 iprobe_csa 0 csa_load dc 0 ac 0
 rtest test vdd 50
 cw_vcsa csa_load 0 25f
+* The shaper's planned 4 pF input capacitor, held at its amplifier's virtual ground
+cchp csa_load 0 4p
 
 xhp vdd 0 csa_load shaper_drive shaper_load vbl ib_hp rst shaper_hp
 vprobe_shaper shaper_load shaper_drive dc 0 ac 1
@@ -109,5 +111,9 @@ alter @isink[dc] = 50n
 alter @icin[acmag] = 1
 ac dec 20 10 1g
 wrdata stab_cin v(in)
+
+* CSA output against a current at IN, for the compensator's slow loop
+ac dec 20 0.1 1meg
+wrdata stab_slow v(csa_load)
 .endc
 .end

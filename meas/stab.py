@@ -2,12 +2,14 @@
 
 import numpy as np
 
-from .loop import phase_margin, tian
+from .loop import damping, phase_margin, tian
 from .waves import MeasureError, column, main, read_table
 
 LOOPS = ("csa", "shaper")
 PKD_SINKS = ("5na", "50na", "500na")
 CIN_FREQUENCY = 100e3
+# The slow loop lies far below the CSA's own bandwidth
+SLOW_LOOP_BELOW = 100e3
 
 
 def loop_gain(folder, loop, run=None):
@@ -52,6 +54,13 @@ def measure(folder):
     table = read_table(path)
     frequency, gain = loop_gain(folder, "csa")
     figures["cin_pf"] = 1e12 * input_capacitance(frequency, column(table, "v(in)", path), gain)
+
+    # Damping of the compensator's slow loop, from the CSA output's response to a current at IN
+    path = folder / "stab_slow"
+    table = read_table(path)
+    zeta, natural = damping(column(table, "frequency", path), column(table, "v(csa_load)", path), SLOW_LOOP_BELOW)
+    figures["zeta_slow"] = zeta
+    figures["f_slow_khz"] = natural / 1e3
     return figures
 
 

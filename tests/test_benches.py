@@ -193,6 +193,12 @@ def test_stab_margins(table_writer, tmp_path, seconds):
     zo = 1e3 * (1 + s / (2 * np.pi * 1e6))
     loop = (a / (1 + s / (2 * np.pi * 1e3))) * zi / (zi + zo)
     table_writer("stab_cin", {"frequency": frequency, "v(in)": (1 / (s * 1.5e-12) / (1 + loop)).astype(complex)})
+    # A slow loop of damping 0.8 at 3 kHz, with a lossy integrator's zero at 20 Hz
+    slow_f = np.logspace(-1, 6, 141)
+    slow_s = 2j * np.pi * slow_f
+    w0 = 2 * np.pi * 3e3
+    slow = -1e9 * (slow_s + 2 * np.pi * 20) / (slow_s**2 + 2 * 0.8 * w0 * slow_s + w0**2)
+    table_writer("stab_slow", {"frequency": slow_f, "v(csa_load)": slow.astype(complex)})
 
     print("measuring synthetic loops with pkd second poles", seconds)
     figures = stab.measure(tmp_path)
@@ -205,6 +211,43 @@ def test_stab_margins(table_writer, tmp_path, seconds):
     assert figures["pm_pkd_deg"] == figures[f"pm_pkd_{worst}_deg"]
     assert figures["unity_pkd_mhz"] == figures[f"unity_pkd_{worst}_mhz"]
     assert figures["pm_pkd_deg"] < 45 < figures["pm_csa_deg"] < figures["pm_shaper_deg"]
+    assert figures["zeta_slow"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["f_slow_khz"] == pytest.approx(3.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("zeta", [0.2, 0.7, 3.0])
+def test_slow_loop_damping(zeta):
+    from meas.loop import damping
+
+    frequency = np.logspace(-1, 6, 141)
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * 2e3
+    response = 5e8 * s / (s**2 + 2 * zeta * w0 * s + w0**2)
+    found, natural = damping(frequency, response, 100e3)
+    assert found == pytest.approx(zeta, rel=1e-3)
+    assert natural == pytest.approx(2e3, rel=1e-3)
+
+
+def test_slow_loop_damping_finds_the_ringing_pair_of_a_third_order_loop():
+    from meas.loop import damping
+
+    frequency = np.logspace(-1, 6, 141)
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * 2e3
+    response = 5e8 * s / ((s**2 + 0.4 * w0 * s + w0**2) * (1 + s / (2 * np.pi * 5e3)))
+    found, natural = damping(frequency, response, 100e3)
+    assert found == pytest.approx(0.2, rel=1e-3)
+    assert natural == pytest.approx(2e3, rel=1e-3)
+
+
+def test_slow_loop_damping_refuses_a_response_that_no_fit_holds():
+    from meas.loop import damping
+
+    frequency = np.logspace(-1, 6, 141)
+    s = 2j * np.pi * frequency
+    response = 5e8 * s / (s**2 + 2e4 * s + 1e8) * np.exp(-s * 20e-6)
+    with pytest.raises(MeasureError, match="no rational fit"):
+        damping(frequency, response, 100e3)
 
 
 def channel_run(t, hit_times, held_scale=1.0, reset_error=0.0, pedestal=0.0, done_at=142e-6, detector_scale=1.0):

@@ -104,6 +104,20 @@ def test_noise_contributions_group_by_instance():
     assert len(found) == 3
 
 
+
+def test_noise_block_totals_add_in_power():
+    from meas.noise_bench import BLOCKS, block_totals
+
+    parts = {"ddet": 3.0, "xafe.xcsa.xm1": 3.0, "xafe.xcsa.xm2": 4.0, "xafe.xkrum.xm9": 1.0, "rref": 2.0, "xload.x1": 1.0}
+    totals = block_totals(parts)
+    assert totals["detector"] == pytest.approx(3.0)
+    assert totals["csa"] == pytest.approx(5.0)
+    assert totals["krummenacher"] == pytest.approx(1.0)
+    assert totals["bench"] == pytest.approx(5.0**0.5)
+    # Every block of the table is printed, a block with no device as zero
+    assert set(totals) == {*BLOCKS, "bench"}
+    assert totals["shaper_hp"] == 0.0
+
 SHOW = """
  BSIM4v5: Berkeley Short Channel IGFET Model-4
      device m.xafe.xcsa.xm4.msky m.xafe.xcsa.xm5.msky m.xafe.xcsa.xm10.msky
