@@ -72,6 +72,13 @@ Comparator core (`signoff/comparator.toml`): extracted from its layout.
 | Extra comparator output edges over slow and fast input crossings, VTH from VBL + 20 mV to 1.25 V through 10 kohm, on the extracted core | at most 0 | 0 |  | tt | 0 | 0 | met |
 <!-- results end -->
 
+### Noise by block
+
+The noise bench prints each block's share of the ENC, grouped by instance, so that the plan's noise table can be checked line by line. The front end without the shaper is also a row of the project's own configuration (`front_end_noise`, at most 232 e-).
+
+<!-- noise begin -->
+<!-- noise end -->
+
 ## Use
 
 You need the tools of this machine's image (xschem, ngspice 45 with its Verilator support, Magic, netgen, KLayout, OpenVAF, Icarus Verilog and the OpenROAD flow scripts) and Python 3 with numpy, scipy, pytest and matplotlib. You also need `signoff`, the sign-off command, which the project uses and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the design is not signed off.
