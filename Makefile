@@ -8,7 +8,7 @@ JOBS ?= 8
 CONFIG := signoff/argrim.toml
 
 LEAVES := krummenacher csa shaper_hp shaper_int comparator peak_detector bias
-BENCHES := channel tran noise leak calib trim threshold power stab startup pkd_lin model logic
+BENCHES := channel tran noise leak calib trim threshold power stab startup rstn_pulse hits pkd_lin model logic
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COSIM := build/rtl/sar_cal_cosim.so
@@ -84,11 +84,15 @@ signoff: netlist rtl layout
 	@$(SIGNOFF_ALL)
 
 # Record the 20-seed calibration run at one corner, failures too
+# SEED draws another set of samples and SAMPLES changes their count, and the record's command names both.
+MC_SAMPLES = $(or $(SAMPLES),20)
+MC_COMMAND = make mc CORNER=$(CORNER)$(if $(SEED), SEED=$(SEED))$(if $(SAMPLES), SAMPLES=$(SAMPLES))
+
 mc: netlist rtl layout
 	python3 -m meas.source build/stamp/mc-$(CORNER)
-	-signoff sim $(CONFIG) calib --corner $(CORNER) --samples 20 -j $(JOBS) --out build/sim/mc-$(CORNER)
+	-signoff sim $(CONFIG) calib --corner $(CORNER) --samples $(MC_SAMPLES) $(if $(SEED),--seed $(SEED)) -j $(JOBS) --out build/sim/mc-$(CORNER)
 	cp build/stamp/mc-$(CORNER)/source.txt build/sim/mc-$(CORNER)/
-	python3 -m meas.record build/sim/mc-$(CORNER) runs/calib-20-seeds-$(CORNER) "make mc CORNER=$(CORNER)"
+	python3 -m meas.record build/sim/mc-$(CORNER) runs/calib-20-seeds-$(CORNER) "$(MC_COMMAND)"
 
 # Check the behavioural model on its known answers, then against the transistors
 model-check: netlist

@@ -4,6 +4,10 @@ Argrim threshold calibration
 
 .param vdd=1.8 release=60u leak=3n
 
+* Reset low through the ramp, released at 60 us
+vrstn rstns 0 pwl(0 0 {release} 0 {release + 5n} {vdd})
+rrstn rstns rstn 50
+
 * Threshold ramps: before calibration in reset, then down and up across the baseline after it
 vths vths 0 pwl(0 0.9 20u 0.9 56u 0.7 60u 0.82 145u 0.82 157u 0.78 169u 0.82)
 rth vths vth 10k

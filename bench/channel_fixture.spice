@@ -13,10 +13,6 @@ rbl vbls vbl 10k
 vclk clks 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clks clk 50
 
-* Reset low through the ramp, released at 60 us
-vrstn rstns 0 pwl(0 0 {release} 0 {release + 5n} {vdd})
-rrstn rstns rstn 50
-
 * Detector and leakage
 cdet in 0 1p
 ileak in 0 {leak}

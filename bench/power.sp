@@ -4,6 +4,10 @@ Argrim supply power idle after calibration
 
 .param vdd=1.8 release=60u leak=3n
 
+* Reset low through the ramp, released at 60 us
+vrstn rstns 0 pwl(0 0 {release} 0 {release + 5n} {vdd})
+rrstn rstns rstn 50
+
 * Threshold 45 mV above the baseline, peak detector released after calibration
 vths vths 0 {0.8 + 45m}
 rth vths vth 10k

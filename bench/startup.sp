@@ -26,8 +26,8 @@ ileak in 0 {leak}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xafe.vcsa) v(xafe.vsh) i(vdd)
+save v(rst) v(xafe.vcsa) v(xafe.vsh) i(vdd)
 tran 10n 100u uic
-wrdata startup.dat v(xafe.vcsa) v(xafe.vsh) i(vdd)
+wrdata startup.dat v(rst) v(xafe.vcsa) v(xafe.vsh) i(vdd)
 .endc
 .end

@@ -1,8 +1,8 @@
-"""Front-end settling after the supply ramp"""
+"""Front-end settling after the supply ramp and after the reset release"""
 
 import numpy as np
 
-from .timing import settle_time
+from .timing import first_crossing, settle_time
 from .waves import MeasureError, column, main, read_table
 
 FINAL_FROM = 90e-6
@@ -31,10 +31,16 @@ def final_value(t, v, name):
     return final
 
 
+def release_time(t, rst):
+    """Time at which RST falls through half its high level, refused after the final window begins."""
+    return first_crossing(t, rst, 0.5 * float(np.max(rst)), rising=False, before=FINAL_FROM, what="reset RST")
+
+
 def measure(folder):
     path = folder / "startup.dat"
     table = read_table(path)
     t = column(table, "time", path)
+    release = release_time(t, column(table, "v(rst)", path))
     signals = {
         "supply_current": -column(table, "i(vdd)", path),
         "vcsa": column(table, "v(xafe.vcsa)", path),
@@ -56,6 +62,12 @@ def measure(folder):
     print(f"last to settle: {name}")
     figures["final_supply_current_ua"] = 1e6 * figures.pop("final_supply_current")
     figures["t_settle_us"] = 1e6 * time
+
+    # Time the CSA output and the shaper baseline from the reset release
+    after = t >= release
+    for name in ("vcsa", "vsh"):
+        figures[f"settle_{name}_release_us"] = 1e6 * (settle_time(t[after], signals[name][after], 5e-3, FINAL_FROM) - release)
+    figures["t_release_settle_us"] = max(figures["settle_vcsa_release_us"], figures["settle_vsh_release_us"])
     return figures
 
 

@@ -11,18 +11,18 @@
 * Front end
 xafe VDD VSS IN TEST IREF VBL VTH rst pkd_rst cal t0 t1 t2 t3 t4 cmp PKD_OUT argrim_afe
 
-* Resets and hit into the standard-cell domain
-xrst RSTN VSS VSS VDD VDD rst sky130_fd_sc_hd__inv_2
+* Peak reset and hit into the standard-cell domain
 xpkr PKD_RST VSS VSS VDD VDD pkd_rst sky130_fd_sc_hd__buf_1
 xhit cmp VSS VSS VDD VDD HIT sky130_fd_sc_hd__buf_2
 
 * Calibration logic
-* d_cosim lists a vector MSB first: {hit, rstn, clk} in, {done, cal, trim[4:0]} out.
+* d_cosim lists a vector MSB first: {hit, rstn, clk} in, {fe_rst, done, cal, trim[4:0]} out.
 ain [HIT RSTN CLK] [hit_d rstn_d clk_d] sar_to_digital
-asar [hit_d rstn_d clk_d] [done_d cal_d t4_d t3_d t2_d t1_d t0_d] sar_cal_model
-aout [done_d cal_d t4_d t3_d t2_d t1_d t0_d] [done_a cal_a t4_a t3_a t2_a t1_a t0_a] sar_to_analog
+asar [hit_d rstn_d clk_d] [fe_rst_d done_d cal_d t4_d t3_d t2_d t1_d t0_d] sar_cal_model
+aout [fe_rst_d done_d cal_d t4_d t3_d t2_d t1_d t0_d] [fe_rst_a done_a cal_a t4_a t3_a t2_a t1_a t0_a] sar_to_analog
 
 * Buffer the logic outputs, because bridge edges are 1 ns
+xrst fe_rst_a VSS VSS VDD VDD rst sky130_fd_sc_hd__buf_2
 xdone done_a VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_2
 xcal cal_a VSS VSS VDD VDD cal sky130_fd_sc_hd__buf_1
 xt4 t4_a VSS VSS VDD VDD t4 sky130_fd_sc_hd__buf_1

@@ -8,22 +8,24 @@ module sar_cal (
     input  logic       hit,
     output logic [4:0] trim,
     output logic       cal,
-    output logic       done
+    output logic       done,
+    output logic       fe_rst
 );
 
-    // Wait for the front end to leave reset, then count the search steps
-    // The CSA leaves its reset clamp with a decay of several microseconds, so the shaper
-    // baseline still drifts after the release. After 32 cycles it moved by up to 1.4 mV
-    // (0.1 fC) between the search and the end of calibration at ss_cold, so the search
-    // waits 64 cycles.
-    localparam logic [6:0] SETTLE_CYCLES = 7'd64;
+    // Hold the front end in reset, then let it settle before the search
+    // The compensator acquires the leakage while the CSA is clamped, so the clamp is held
+    // 32 cycles past the RSTN release. The CSA then leaves its clamp with a decay of several
+    // microseconds, so the search waits another 32 cycles for the shaper baseline.
+    localparam logic [6:0] STRETCH_CYCLES = 7'd32;
+    localparam logic [6:0] SETTLE_CYCLES  = 7'd32;
+    localparam logic [6:0] SEARCH_START   = STRETCH_CYCLES + SETTLE_CYCLES;
     localparam logic [4:0] STEP_LAST_BIT = 5'd15;
     localparam logic [4:0] STEP_CAL_OFF  = 5'd16;
     localparam logic [4:0] STEP_DONE     = 5'd17;
 
     logic       hit_meta;
     logic       hit_sync;
-    logic [6:0] settle;
+    logic [6:0] elapsed;
     logic [4:0] step;
     logic [2:0] bit_index;
     logic [1:0] phase;
@@ -39,6 +41,15 @@ module sar_cal (
         end
     end
 
+    // Stretch the front end's reset
+    // A RSTN pulse of a few nanoseconds between clock edges sets fe_rst at once.
+    always_ff @(posedge clk or negedge rstn) begin
+        if (!rstn)
+            fe_rst <= 1'b1;
+        else if (elapsed == STRETCH_CYCLES - 7'd1)
+            fe_rst <= 1'b0;
+    end
+
     // Search from the MSB down
     // Every bit takes three edges: the trial is set on the first, hit is sampled on
     // the second and reaches hit_sync on the third, so it is used on the next first
@@ -46,15 +57,15 @@ module sar_cal (
     // still sits below the baseline, so the trial bit is kept.
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
-            settle    <= '0;
+            elapsed   <= '0;
             step      <= '0;
             bit_index <= 3'd4;
             phase     <= '0;
             trim      <= 5'd16;
             cal       <= 1'b0;
             done      <= 1'b0;
-        end else if (settle != SETTLE_CYCLES) begin
-            settle <= settle + 7'd1;
+        end else if (elapsed != SEARCH_START) begin
+            elapsed <= elapsed + 7'd1;
         end else if (!done) begin
             step <= step + 5'd1;
 

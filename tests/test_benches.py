@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import calib, channel, leak, pkd_lin, power, stab, startup, tran, trim
+from meas import calib, channel, leak, pkd_lin, power, rstn_pulse, stab, startup, tran, trim
 from meas.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,15 +78,56 @@ def test_leak_fails_without_a_level(table_writer, tmp_path):
         leak.measure(tmp_path)
 
 
+def reset_line(t, release=20e-6):
+    return np.where(t < release, 1.8, 0.0)
+
+
 def test_startup_reports_the_last_signal(table_writer, tmp_path):
     t = np.linspace(0, 100e-6, 10001)
     current = -70e-6 * (1 - np.exp(-t / 3e-6))
     vcsa = 0.65 - 0.1 * np.exp(-t / 6e-6)
     vsh = 0.8 - 0.1 * np.exp(-t / 2e-6)
-    table_writer("startup.dat", {"time": t, "v(xafe.vcsa)": vcsa, "v(xafe.vsh)": vsh, "i(vdd)": current})
+    table_writer("startup.dat", {"time": t, "v(rst)": reset_line(t), "v(xafe.vcsa)": vcsa, "v(xafe.vsh)": vsh, "i(vdd)": current})
     figures = startup.measure(tmp_path)
     assert figures["t_settle_us"] == pytest.approx(6 * np.log(20), rel=0.01)
     assert figures["settle_supply_current_us"] == pytest.approx(3 * np.log(20), rel=0.01)
+    assert figures["t_release_settle_us"] == pytest.approx(0, abs=0.02)
+
+
+def test_startup_times_the_release(table_writer, tmp_path):
+    # The CSA leaves its clamp 40 mV low and returns with 4 us, the shaper baseline 20 mV high with 2 us
+    t = np.linspace(0, 100e-6, 20001)
+    after = np.clip(t - 20e-6, 0, None)
+    vcsa = 0.65 - np.where(t >= 20e-6, 0.04 * np.exp(-after / 4e-6), 0.0)
+    vsh = 0.8 + np.where(t >= 20e-6, 0.02 * np.exp(-after / 2e-6), 0.0)
+    table_writer("startup.dat", {"time": t, "v(rst)": reset_line(t), "v(xafe.vcsa)": vcsa, "v(xafe.vsh)": vsh,
+                                 "i(vdd)": np.full_like(t, -70e-6)})
+    figures = startup.measure(tmp_path)
+    print("release settling", figures["settle_vcsa_release_us"], figures["settle_vsh_release_us"])
+    assert figures["settle_vcsa_release_us"] == pytest.approx(4 * np.log(8), rel=0.01)
+    assert figures["settle_vsh_release_us"] == pytest.approx(2 * np.log(4), rel=0.01)
+    assert figures["t_release_settle_us"] == pytest.approx(4 * np.log(8), rel=0.01)
+    assert figures["t_settle_us"] == pytest.approx(20 + 4 * np.log(8), rel=0.01)
+
+
+@pytest.mark.parametrize("rst, match", [(lambda t: np.full_like(t, 1.8), "RST"), (lambda t: reset_line(t, 95e-6), "RST"), (None, "v\\(rst\\)")])
+def test_startup_refuses_a_run_without_a_release(table_writer, tmp_path, rst, match):
+    t = np.linspace(0, 100e-6, 10001)
+    columns = {"time": t, "v(xafe.vcsa)": np.full_like(t, 0.65), "v(xafe.vsh)": np.full_like(t, 0.8), "i(vdd)": np.full_like(t, -70e-6)}
+    if rst is not None:
+        columns["v(rst)"] = rst(t)
+    table_writer("startup.dat", columns)
+    with pytest.raises(MeasureError, match=match):
+        startup.measure(tmp_path)
+
+
+def test_startup_refuses_a_csa_that_never_settles_after_the_release(table_writer, tmp_path):
+    t = np.linspace(0, 100e-6, 10001)
+    vcsa = 0.65 + np.where(t >= 20e-6, 0.02 * np.sin(2 * np.pi * t / 10e-6), 0.0)
+    table_writer("startup.dat", {"time": t, "v(rst)": reset_line(t), "v(xafe.vcsa)": vcsa, "v(xafe.vsh)": np.full_like(t, 0.8),
+                                 "i(vdd)": np.full_like(t, -70e-6)})
+    with pytest.raises(MeasureError, match="not settled"):
+        startup.measure(tmp_path)
 
 
 @pytest.mark.parametrize("change, match", [
@@ -100,7 +141,7 @@ def test_startup_refuses_a_dead_start(table_writer, tmp_path, change, match):
     # Settled signals that sit outside their working ranges, as a front end that never biased
     t = np.linspace(0, 100e-6, 10001)
     levels = {"current": 70e-6, "vcsa": 0.65, "vsh": 0.8} | change
-    table_writer("startup.dat", {"time": t, "v(xafe.vcsa)": np.full_like(t, levels["vcsa"]),
+    table_writer("startup.dat", {"time": t, "v(rst)": reset_line(t), "v(xafe.vcsa)": np.full_like(t, levels["vcsa"]),
                                  "v(xafe.vsh)": np.full_like(t, levels["vsh"]), "i(vdd)": np.full_like(t, -levels["current"])})
     with pytest.raises(MeasureError, match=match):
         startup.measure(tmp_path)
@@ -406,7 +447,108 @@ def test_power_refuses_an_uncalibrated_window(table_writer, tmp_path):
         power.measure(tmp_path)
 
 
-@pytest.mark.parametrize("module", ["tran", "noise_bench", "leak", "calib", "channel", "trim", "power", "stab", "startup", "pkd_lin"])
+def high_between(t, spans, vdd=1.8):
+    return np.where(np.any([(t >= start) & (t < stop) for start, stop in spans], axis=0), vdd, 0.0)
+
+
+def rstn_pulse_run(first=15, second=15, shift=0.0, done_fall=143.004e-6, second_done=224.5e-6, end=230e-6):
+    """Calibration at 141.5 us, a 0.2 us RSTN pulse at 143 us, the front end held 31.5 us from it, recalibration after."""
+    t = np.arange(0, end, 20e-9)
+    vdd = np.clip(t / 10e-6, 0, 1) * 1.8
+    trim = np.where(t < 141.5e-6, 16, first)
+    trim = np.where(t >= 143.004e-6, 16, trim)
+    trim = np.where(t >= 224.5e-6, second, trim)
+    run = {
+        "time": t,
+        "v(vdd)": vdd,
+        "v(rstn)": high_between(t, [(60e-6, 143e-6), (143.2e-6, 1)]),
+        "v(cal_done)": high_between(t, [(141.5e-6, done_fall), (second_done, 1)]),
+        "v(xchan.rst)": high_between(t, [(0, 92.5e-6), (143.004e-6, 174.5e-6)]),
+        "v(xchan.xafe.vcsa)": 0.65 + np.where(t >= 224.5e-6, shift, 0.0),
+    }
+    for bit in range(5):
+        run[f"v(xchan.t{bit})"] = np.where((trim >> bit) & 1, 1.8, 0.0)
+    return run
+
+
+def test_rstn_pulse_recovers(table_writer, tmp_path):
+    table_writer("rstn_pulse.dat", rstn_pulse_run())
+    figures = rstn_pulse.measure(tmp_path)
+    print("recovery figures", figures)
+    assert figures["ok"] == 1
+    assert figures["t_cal_us"] == pytest.approx(81.5, abs=0.03)
+    assert figures["pulse_width_us"] == pytest.approx(0.2, abs=0.03)
+    assert figures["t_done_fall_ns"] == pytest.approx(4, abs=20)
+    assert figures["t_rst_us"] == pytest.approx(31.5, abs=0.03)
+    assert figures["t_recal_us"] == pytest.approx(81.5, abs=0.03)
+    assert (figures["trim_first"], figures["trim_second"], figures["trim_change"]) == (15, 15, 0)
+    assert figures["vcsa_shift_mv"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("change, ok", [
+    ({"second": 14}, 1),
+    ({"second": 17}, 0),
+    ({"first": 0, "second": 31}, 0),
+    ({"shift": 4.5e-3}, 1),
+    ({"shift": -5.5e-3}, 0),
+    ({"done_fall": 143.5e-6}, 0),
+    ({"second_done": 244.5e-6, "end": 250e-6}, 0),
+])
+def test_rstn_pulse_checks_each_condition(table_writer, tmp_path, change, ok):
+    table_writer("rstn_pulse.dat", rstn_pulse_run(**change))
+    figures = rstn_pulse.measure(tmp_path)
+    print(change, "gives ok =", figures["ok"])
+    assert figures["ok"] == ok
+    if "shift" in change:
+        assert figures["vcsa_shift_mv"] == pytest.approx(1e3 * change["shift"], rel=1e-6)
+    if "second" in change:
+        assert figures["trim_change"] == change["second"] - change.get("first", 15)
+
+
+def test_rstn_pulse_refuses_a_run_without_the_pulse(table_writer, tmp_path):
+    run = rstn_pulse_run()
+    run["v(rstn)"] = high_between(run["time"], [(60e-6, 1)])
+    table_writer("rstn_pulse.dat", run)
+    with pytest.raises(MeasureError, match="RSTN pulse"):
+        rstn_pulse.measure(tmp_path)
+
+
+def test_rstn_pulse_refuses_a_pulse_that_misses_the_front_end(table_writer, tmp_path):
+    run = rstn_pulse_run()
+    run["v(xchan.rst)"] = high_between(run["time"], [(0, 92.5e-6)])
+    table_writer("rstn_pulse.dat", run)
+    with pytest.raises(MeasureError, match="RST"):
+        rstn_pulse.measure(tmp_path)
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"second_done": 1}, "CAL_DONE after the pulse"),
+    ({"end": 228e-6}, "outside the run"),
+])
+def test_rstn_pulse_refuses_a_run_that_ends_early(table_writer, tmp_path, change, match):
+    table_writer("rstn_pulse.dat", rstn_pulse_run(**change))
+    with pytest.raises(MeasureError, match=match):
+        rstn_pulse.measure(tmp_path)
+
+
+def test_rstn_pulse_refuses_a_trim_line_between_levels(table_writer, tmp_path):
+    run = rstn_pulse_run()
+    run["v(xchan.t2)"] = np.where(run["time"] >= 224.5e-6, 0.9, run["v(xchan.t2)"])
+    table_writer("rstn_pulse.dat", run)
+    with pytest.raises(MeasureError, match="trim line t2"):
+        rstn_pulse.measure(tmp_path)
+
+
+def test_rstn_pulse_refuses_a_missing_trim_line(table_writer, tmp_path):
+    run = rstn_pulse_run()
+    del run["v(xchan.t4)"]
+    table_writer("rstn_pulse.dat", run)
+    with pytest.raises(MeasureError, match="t4"):
+        rstn_pulse.measure(tmp_path)
+
+
+@pytest.mark.parametrize("module", ["tran", "noise_bench", "leak", "calib", "channel", "trim", "power", "stab", "startup", "pkd_lin",
+                                    "rstn_pulse"])
 def test_missing_run_fails_with_message(tmp_path, module):
     done = subprocess.run([sys.executable, "-m", f"meas.{module}", str(tmp_path)], cwd=ROOT, capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})

@@ -1,6 +1,7 @@
 """Recording long runs and stamping them with their source"""
 
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -102,3 +103,21 @@ def test_record_refuses_a_run_without_cell_files(tmp_path, project):
     (spec / "calib" / "tt_sample_1" / "cells.spice").unlink()
     with pytest.raises(MeasureError, match="cells.spice"):
         record(tmp_path / "run", tmp_path / "runs" / "mc", "make mc CORNER=tt", project)
+
+
+@pytest.mark.parametrize("options, samples, seed, command", [
+    ([], "--samples 20", None, "make mc CORNER=tt"),
+    (["SEED=7"], "--samples 20", "--seed 7", "make mc CORNER=tt SEED=7"),
+    (["SEED=3", "SAMPLES=5"], "--samples 5", "--seed 3", "make mc CORNER=tt SEED=3 SAMPLES=5"),
+])
+def test_mc_passes_its_seed_and_names_it_in_the_record(options, samples, seed, command):
+    root = Path(__file__).resolve().parents[1]
+    done = subprocess.run(["make", "-n", "mc", "CORNER=tt", *options], cwd=root,
+                          capture_output=True, text=True, check=True)
+    lines = done.stdout.splitlines()
+    simulation = next(line for line in lines if line.startswith("signoff sim"))
+    recording = next(line for line in lines if "meas.record" in line)
+    print(simulation)
+    assert samples in simulation
+    assert (seed in simulation) if seed else ("--seed" not in simulation)
+    assert recording.endswith(f'runs/calib-20-seeds-tt "{command}"')
