@@ -19,7 +19,7 @@ icin 0 in dc 0 ac 0
 
 * Front end with each loop broken by a probe
 * Each probe's voltage source has its + node on the load side, and its current source drives that node.
-xbias vdd 0 iref ib_hp ib_int ib_cmp ib_pkd vbp_tail vbn_fold vbn_casc vref ibk vbn_filt_tail vbn_filt_fold bias
+xbias vdd 0 iref ib_hp ib_int ib_cmp ib_pkd vbp_tail vbn_fold vbn_casc vref ibk vbn_filt_tail vbn_filt_fold rst bias
 xcsa vdd 0 in csa_drive csa_load test rst vbp_tail vbn_fold vbn_casc vref vbn_filt_tail vbn_filt_fold csa
 xkrum vdd 0 in csa_load vref ibk rst krummenacher
 vprobe_csa csa_load csa_drive dc 0 ac 1

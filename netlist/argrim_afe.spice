@@ -4,7 +4,7 @@
 .subckt argrim_afe VDD VSS IN TEST IREF VBL VTH RST PKD_RST CAL T0 T1 T2 T3 T4 CMP PKD_OUT
 
 * Bias
-xbias VDD VSS IREF ib_hp ib_int ib_cmp ib_pkd vbp_tail vbn_fold vbn_casc vref ibk vbn_filt_tail vbn_filt_fold bias
+xbias VDD VSS IREF ib_hp ib_int ib_cmp ib_pkd vbp_tail vbn_fold vbn_casc vref ibk vbn_filt_tail vbn_filt_fold RST bias
 
 * Charge amplifier and its DC feedback
 xcsa VDD VSS IN vcsa vcsa TEST RST vbp_tail vbn_fold vbn_casc vref vbn_filt_tail vbn_filt_fold csa

@@ -48,3 +48,6 @@ T {VBN_FILT_TAIL} 125 106 0 1 0.2 0.2 {}
 B 5 147.5 127.5 152.5 132.5 {name=VBN_FILT_FOLD dir=out}
 L 4 130 130 150 130 {}
 T {VBN_FILT_FOLD} 125 126 0 1 0.2 0.2 {}
+B 5 -152.5 -132.5 -147.5 -127.5 {name=RST dir=in}
+L 4 -150 -130 -130 -130 {}
+T {RST} -125 -134 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ Argrim model extraction: comparator threshold
 .param leak=0
 
 * Comparator with its trim bits, and an input ramp up and down across the whole trim range
-xbias vdd 0 iref ib_hp ib_int ib_cmp ib_pkd vbp_tail vbn_fold vbn_casc vref ibk vbn_filt_tail vbn_filt_fold bias
+xbias vdd 0 iref ib_hp ib_int ib_cmp ib_pkd vbp_tail vbn_fold vbn_casc vref ibk vbn_filt_tail vbn_filt_fold 0 bias
 vin vins 0 pwl(0 0.735 2u 0.735 13u 0.955 24u 0.735)
 rin vins vsh 10k
 xcmp vdd 0 vsh vth vbl cal b0 b1 b2 b3 b4 cmp ib_cmp comparator

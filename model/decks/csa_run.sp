@@ -7,7 +7,7 @@ ileak in 0 {leak}
 .param leak=3n
 
 * Charge amplifier and compensator, loaded by the shaper
-xbias vdd 0 iref ib_hp ib_int ib_cmp ib_pkd vbp_tail vbn_fold vbn_casc vref ibk vbn_filt_tail vbn_filt_fold bias
+xbias vdd 0 iref ib_hp ib_int ib_cmp ib_pkd vbp_tail vbn_fold vbn_casc vref ibk vbn_filt_tail vbn_filt_fold rst bias
 xcsa vdd 0 in vcsa vcsa test rst vbp_tail vbn_fold vbn_casc vref vbn_filt_tail vbn_filt_fold csa
 xkrum vdd 0 in vcsa vref ibk rst krummenacher
 cpad in 0 150f
