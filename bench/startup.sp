@@ -3,9 +3,10 @@ Argrim front-end start-up from a supply ramp
 .include afe_fixture.spice
 
 .param vdd=1.8 vth_above=45m
-.param leak=3n ramp=10u release=20u
+.param leak=3n ramp=10u release=42u
 
-* Supply ramp, with the CSA reset held until release
+* Supply ramp, with the front end held in reset until release
+* The release comes 32 cycles after the ramp, as for the earliest RSTN release that the logic stretches
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vrst rsts 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release + 5n} 0)
 rrst rsts rst 50
@@ -27,7 +28,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(rst) v(xafe.vcsa) v(xafe.vsh) i(vdd)
-tran 10n 100u uic
+tran 10n 200u uic
 wrdata startup.dat v(rst) v(xafe.vcsa) v(xafe.vsh) i(vdd)
 .endc
 .end
