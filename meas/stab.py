@@ -11,6 +11,11 @@ CIN_FREQUENCY = 100e3
 # The slow loop lies far below the CSA's own bandwidth
 SLOW_LOOP_BELOW = 100e3
 
+# The CSA loop gain also holds the compensator's slow loop, a double integrator whose phase sits
+# near -180 degrees at the lowest frequencies. That loop has its own damping figure, so the CSA's
+# margin is read above it.
+LOOP_FROM = {"csa": 10e3, "shaper": 0.0}
+
 
 def loop_gain(folder, loop, run=None):
     name = f"{loop}_{run}" if run else loop
@@ -34,7 +39,9 @@ def input_capacitance(frequency, impedance, loop_gain, at=CIN_FREQUENCY):
 def measure(folder):
     figures = {}
     for loop in LOOPS:
-        degrees, unity = phase_margin(*loop_gain(folder, loop))
+        frequency, gain = loop_gain(folder, loop)
+        above = frequency >= LOOP_FROM[loop]
+        degrees, unity = phase_margin(frequency[above], gain[above])
         figures[f"pm_{loop}_deg"] = degrees
         figures[f"unity_{loop}_mhz"] = unity / 1e6
 
@@ -59,6 +66,8 @@ def measure(folder):
     path = folder / "stab_slow"
     table = read_table(path)
     zeta, natural = damping(column(table, "frequency", path), column(table, "v(csa_load)", path), SLOW_LOOP_BELOW)
+    if natural >= LOOP_FROM["csa"] / 2:
+        raise MeasureError(f"the slow loop at {natural / 1e3:.3g} kHz reaches the band where the CSA's margin is read")
     figures["zeta_slow"] = zeta
     figures["f_slow_khz"] = natural / 1e3
     return figures
