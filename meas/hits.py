@@ -9,7 +9,8 @@ from .waves import MeasureError, column, main, read_table
 EVENT = 10e-6
 CHARGE_FC = 30
 BASELINE_BEFORE = (8e-6, 9.9e-6)
-RETURN_BAND = 5e-3
+# The return is timed to a tenth of the step, because the slow loop's own tail lasts far longer
+RETURN_SHARE = 0.1
 # Half the lowest supply, so the same level serves every corner
 LOGIC_LEVEL = 0.85
 
@@ -28,21 +29,23 @@ def measure(folder):
     edges = [time for time in rises if time >= EVENT - 1e-6]
     before = [time for time in rises if time < EVENT - 1e-6]
 
-    # Time for the CSA output to return within 5 mV of its level before the event
+    # Time for the CSA output to return to a tenth of its step, and the undershoot after it
     window = (t >= BASELINE_BEFORE[0]) & (t <= BASELINE_BEFORE[1])
     base = float(np.mean(vcsa[window]))
     after = t > EVENT
-    outside = np.nonzero(after & (np.abs(vcsa - base) > RETURN_BAND))[0]
-    if not len(outside):
-        raise MeasureError("the CSA output does not leave its baseline after the event")
+    step = float(np.max(vcsa[after])) - base
+    if step <= 0:
+        raise MeasureError("the CSA output does not rise after the event")
+    outside = np.nonzero(after & (vcsa - base > RETURN_SHARE * step))[0]
     last = outside[-1]
     if last >= len(t) - 1:
-        raise MeasureError(f"the CSA output has not returned within {1e3 * RETURN_BAND:.0f} mV of its baseline by the end of the run")
+        raise MeasureError(f"the CSA output has not returned to {100 * RETURN_SHARE:.0f}% of its step by the end of the run")
     return {
         "hits_30fc": len(edges),
         "hits_before": len(before),
-        "csa_step_30fc_mv": 1e3 * (float(np.max(vcsa[after])) - base),
+        "csa_step_30fc_mv": 1e3 * step,
         "t_return_30fc_us": 1e6 * (t[last] - EVENT),
+        "undershoot_30fc_mv": 1e3 * max(0.0, base - float(np.min(vcsa[last:]))),
     }
 
 

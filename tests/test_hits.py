@@ -33,8 +33,17 @@ def test_one_hit_and_the_return_time(table_writer, tmp_path):
     assert figures["hits_30fc"] == 1
     assert figures["hits_before"] == 0
     assert figures["csa_step_30fc_mv"] == pytest.approx(300, rel=1e-3)
-    # The ramp falls below 5 mV of the baseline at 1 - 5/300 of its length
-    assert figures["t_return_30fc_us"] == pytest.approx(200 * (1 - 5 / 300), rel=1e-3)
+    # The ramp falls to a tenth of its step at nine tenths of its length
+    assert figures["t_return_30fc_us"] == pytest.approx(200 * 0.9, rel=1e-3)
+    assert figures["undershoot_30fc_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_undershoot_after_the_return(table_writer, tmp_path):
+    run = hits_run(times(), [10.3e-6])
+    t = times()
+    run["v(xafe.vcsa)"] -= np.where(t > 250e-6, 0.03 * np.exp(-(t - 250e-6) / 50e-6), 0.0)
+    table_writer("hits.dat", run)
+    assert hits.measure(tmp_path)["undershoot_30fc_mv"] == pytest.approx(30, rel=1e-3)
 
 
 def test_a_second_lobe_counts_as_a_second_hit(table_writer, tmp_path):
@@ -52,7 +61,7 @@ def test_a_missing_hit_counts_zero(table_writer, tmp_path):
 
 
 def test_refuses_an_output_that_has_not_returned(table_writer, tmp_path):
-    table_writer("hits.dat", hits_run(times(), [10.3e-6], return_time=800e-6))
+    table_writer("hits.dat", hits_run(times(), [10.3e-6], return_time=1000e-6))
     with pytest.raises(MeasureError, match="not returned"):
         hits.measure(tmp_path)
 
