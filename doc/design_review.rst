@@ -211,7 +211,7 @@ The plan was revised after the first cut and reviewed again in the same way. Its
      - The revised noise table put the compensator below the shot noise of the current that it carries, scaled thermal terms with the root of T, and left out ss_cold, where the shot terms peak. Recomputed, it gave 246 to 249 e- against 250.
      - serious
      - A compensating source driven by an integrating servo, so that I_K can fall to 0.3 nA, and a table at tt, ss_cold and ff_hot with shot terms growing with the root of the peaking time and thermal terms with T.
-     - ``noise`` at every corner prints the largest device contributions. The block totals against the table are not built yet (``noise-blocks`` in ``signoff/pending``).
+     - ``noise`` at every corner prints each block's total in e- and the ten largest devices, the README's noise table sets them beside the plan's lines, and the project row ``front_end_noise`` holds the front end without the shaper to 232 e-.
    * - 32
      - A compensating source mirrored from the Krummenacher pair gives at most k I_K, so at 10 nA the pair steers fully and the CSA runs to its rail.
      - serious
@@ -221,7 +221,7 @@ The plan was revised after the first cut and reviewed again in the same way. Its
      - At the release the slow loop first sees the leakage, so the CSA drifts by some 200 mV at 3 nA while the search runs, and the code absorbs 0.75 to 2.5 fC.
      - serious
      - The compensator acquires the leakage while RSTN is low, with its tail and hold charging current boosted alike.
-     - ``startup`` and ``calib`` at 0, 3 and 10 nA as project rows, not built yet (``leak-start-rows`` in ``signoff/pending``). ``cal_settled`` shows the drift that remains at 3 nA.
+     - ``startup`` and ``calib`` at 0, 3 and 10 nA at every corner, as the project rows ``startup_leak``, ``offset_cal_leak``, ``cal_time_leak`` and ``cal_settled_leak``, and ``startup`` over 20 seeds at three corners (``startup_mismatch``).
    * - 34
      - With both shaper constants R times C the peaking time moves by +26% and -23% at the locked corners.
      - serious
@@ -241,4 +241,39 @@ The plan was revised after the first cut and reviewed again in the same way. Its
      - The revised table assumed a weak-inversion CSA pair and quiet fold sinks. Single devices of the kit give the pair alone 98.6 e- at tt and a bare fold sink 2.2 times the pair's noise power, and a small degenerated nfet pair an excess noise factor of 5.6 at 100 kHz.
      - serious
      - Degenerated, large fold sinks for the CSA line, a 4 pF Chp and a 2.6 pF integrating capacitor with large-area pairs for the shaper lines.
-     - ``noise`` at every corner. The front end and the shaper that carry this are not built yet (``front-end-rebuild`` and ``shaper-rebuild`` in ``signoff/pending``).
+     - ``noise`` at every corner with block totals (``front_end_noise``). The shaper that carries the rest is not built yet (``shaper-rebuild`` in ``signoff/pending``).
+
+Cases from a second reading of the plan
+---------------------------------------
+
+These cases were found by reading the plan and the specification a second time, without simulation. Each was checked with the shortest simulation that shows it, and each is kept as a row of the project's own configuration where a bench covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - Calibration starts at the reset release, while the CSA output still climbs out of the reset clamp. The shaper turns the climb into a baseline error of about 30 mV at the MSB decision, so a pixel whose code lies near the centre gets the wrong MSB, and the clamp also hides the leakage from the compensator. The start-up bench kept the reset on and named no leakage.
+     - serious
+     - ``sar_cal`` holds the front end's reset 32 cycles after RSTN rises, whatever the RSTN pulse, and searches 32 cycles after that. The compensator acquires the leakage while the reset is on. ``startup`` releases the reset 32 cycles after the ramp and prints the settling after the release.
+     - ``startup`` and ``calib`` at 0, 3 and 10 nA at every corner (``startup_leak``, ``offset_cal_leak``, ``cal_time_leak``, ``cal_settled_leak``), ``cal_settled`` over 10 seeds, and ``rstn_pulse`` at every corner.
+   * - 39
+     - The threshold offset, the leakage shift and gain change and the model error were signed figures held only to a maximum, so a large negative error would pass.
+     - serious
+     - Every such figure is a magnitude.
+     - ``tests/test_benches.py`` (``test_calib_offset_below_the_baseline_counts_by_its_size``, ``test_leak_gain_change_counts_a_fall_and_a_rise_alike``) and ``tests/test_pulse.py`` (``change_pct`` of a fall and a rise).
+   * - 40
+     - No bench showed the damping of the compensator's slow loop. With a hold constant of 20 us and a DC gain of 10 its damping is 0.38, so after a 30 fC event the CSA output rings and gives a second shaper lobe above a 45 mV threshold, a false second HIT.
+     - serious
+     - The compensator's servo integrates onto an 8 pF hold capacitor with a series resistor, so its damping is set by that zero and not by the pair alone.
+     - ``stab`` fits the least damped pole pair of the CSA output's response to a current at IN at 0, 3 and 10 nA (``slow_loop_damping``, at least 0.7), and ``hits`` counts the HITs within 390 us of a 30 fC event at 0, 3 and 10 nA (``one_hit_30fc``, exactly 1).
+   * - 41
+     - The noise budget left out the shaper, whose linearised transconductors alone exceed the ENC limit.
+     - serious
+     - The shaper is rebuilt to the revised plan's lines (Chp of 4 pF, resistive DC feedback, an integrator without attenuators).
+     - Not built yet: ``enc`` and ``shaper-rebuild`` stand in ``signoff/pending``. The CSA is already sized to slew into the 4 pF Chp, which ``stab`` loads it with.

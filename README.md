@@ -9,21 +9,21 @@ Argrim is a self-calibrating pixel readout channel for hybrid CdZnTe gamma camer
  1 pF + leakage    |     |                 CR, x1.5            RC, gm-C, x2.85      |         ^ VTH, or VBL in cal
                    +--[ krummenacher ]--+                                            +--[ peak_detector ]-- PKD_OUT
  IREF --[ bias ]-- every block                                           PKD_RST --+
- CLK, RSTN, HIT --[ sar_cal (SystemVerilog, d_cosim) ]-- trim[4:0], cal, CAL_DONE
+ CLK, RSTN, HIT --[ sar_cal (SystemVerilog, d_cosim) ]-- trim[4:0], cal, RST, CAL_DONE
 ```
 
 ## Blocks
 
 | Cell | Function |
 |---|---|
-| krummenacher | DC feedback of the CSA and source of the detector leakage, with a hold node that drives the compensating source through DC gain |
-| csa | folded-cascode charge amplifier with a PMOS input pair, Cf = 100 fF, injection capacitor and reset switch |
+| krummenacher | DC feedback of the CSA (a 0.27 nA Krummenacher pair) and source of the detector leakage, whose compensating device is driven from an integrating hold node, with the leakage acquired while the front end is in reset |
+| csa | folded-cascode charge amplifier with a PMOS input pair (400/0.18), resistively degenerated fold sinks and loads, a fold-node clamp against a second state, Cf = 100 fF, injection capacitor, and filtered reference and bias lines |
 | shaper_hp | CR high-pass with a gain of 1.5 and a gm-C feedback element |
 | shaper_int | RC low-pass as a gm-C integrator with a gain of 2.85, baseline held at VBL |
 | comparator | continuous-time two-stage comparator, complementary cal select onto a held reference node, 31 trim units and a half unit |
 | peak_detector | OTA and pfet charging device onto a MIM hold capacitor, reset sinks that fade after the release, and a unity-gain output buffer |
-| bias | mirrors from IREF for every block |
-| sar_cal | calibration logic in SystemVerilog, co-simulated through ngspice d_cosim with Verilator |
+| bias | mirrors from IREF for every block, with the shared gate lines filtered well below 1 kHz outside reset |
+| sar_cal | calibration logic in SystemVerilog, co-simulated through ngspice d_cosim with Verilator; it also holds the front end's reset 32 cycles after RSTN rises |
 
 The leaves are xschem schematics in `xschem/`. `netlist/argrim_afe.spice` joins them with the estimated wire loads, and `netlist/argrim_channel.spice` adds the calibration logic and the standard cells that carry its signals.
 
@@ -91,7 +91,7 @@ Pass the tests (the measurement tests, then `signoff run` on every configuration
 
     python3 -m pip install numpy scipy pytest matplotlib && make test
 
-`make` netlists the leaf schematics into `build/xschem`, builds the calibration logic for d_cosim into `build/rtl` and draws the comparator core into `build/layout`. Each bench runs alone at one corner through `signoff sim`, for example `make tran CORNER=ss_cold`. The benches are `channel`, `tran`, `noise`, `leak`, `calib`, `trim`, `threshold`, `power`, `stab`, `startup`, `pkd_lin`, `model` and `logic`, and `TEMP`, `SEED` and `SAMPLES` can be given where they apply. Results land in `build/sim/BENCH-CORNER/`.
+`make` netlists the leaf schematics into `build/xschem`, builds the calibration logic for d_cosim into `build/rtl` and draws the comparator core into `build/layout`. Each bench runs alone at one corner through `signoff sim`, for example `make tran CORNER=ss_cold`. The benches are `channel`, `tran`, `noise`, `leak`, `calib`, `trim`, `threshold`, `power`, `stab`, `startup`, `rstn_pulse`, `hits`, `pkd_lin`, `model` and `logic`, and `TEMP`, `SEED` and `SAMPLES` can be given where they apply. Results land in `build/sim/BENCH-CORNER/`.
 
 Other targets:
 
@@ -100,7 +100,7 @@ Other targets:
 | `make layout` | draws the comparator core with Magic (`layout/comparator.tcl`) |
 | `make flow` | places and routes `sar_cal` with the stock OpenROAD flow (`flow/run.sh`) |
 | `make model-check` | checks the Verilog-A model against known answers, then against the transistors |
-| `make mc CORNER=tt` | runs the calibration over 20 mismatch seeds and records it in `runs/` |
+| `make mc CORNER=tt` | runs the calibration over 20 mismatch seeds (`SAMPLES`, or one `SEED`) and records it in `runs/` |
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges and records them in `runs/crossings` |
 | `make datasheet` | redraws the plots, the results tables and the layout picture from the last sign-off runs and the drawn core |
 

@@ -34,17 +34,20 @@ Each pixel calibrates its own threshold at power-up. While CAL is high the compa
 
 ## Power-up and calibration
 
-Hold RSTN low while the supply ramps, and keep it low until the supply and IREF have settled. While RSTN is low the compensator runs with a boosted servo, so that it takes over the detector leakage before the CSA leaves reset, and the logic holds the trim code at 16 (the centre) with CAL low. Release RSTN away from a rising CLK edge. The calibration then runs as follows, one CLK cycle a step:
+Hold RSTN low while the supply ramps, and keep it low until the supply and IREF have settled. The logic holds the front end in reset (its internal RST) from the moment RSTN falls until 32 CLK cycles after RSTN rises. While RST is high the CSA is reset and the compensator acquires the detector leakage, and the logic holds the trim code at 16 (the centre) with CAL low. Release RSTN away from a rising CLK edge. The calibration then runs as follows, one CLK cycle a step:
 
 | Cycle after release | Action |
 |---|---|
-| 1 to 64 | the logic waits while the front end leaves reset and the shaper baseline settles |
+| 1 to 32 | the front end stays in reset while the compensator finishes acquiring the leakage |
+| 33 to 64 | the logic waits while the CSA leaves reset and the shaper baseline settles |
 | 65 | CAL is set: the comparator reference switches to VBL and the half unit is added |
 | 65 to 80 | five bits are decided from the MSB down, three cycles a bit: the trial code is set, HIT passes the two-flop synchroniser, and the bit is kept or cleared |
 | 81 | CAL is cleared |
 | 82 | CAL_DONE is set and the logic idles until the next reset |
 
-With a 1 MHz clock CAL_DONE rises 81.5 us after the release (specification limit 100 us). The wait is long because the CSA leaves its reset clamp with a slow return, and the shaper baseline keeps moving by a few millivolts for tens of microseconds after the release. A search that started after 32 cycles saw a baseline up to 0.14 fC away from the one that the threshold later sits on (`calib` over 10 samples at tt, schematic with the comparator core extracted, at fd3bae7), and after 64 cycles the worst sample still sees 0.12 fC (ss_cold, sign-off run at 09af3e3), which `signoff/pending` lists.
+With a 1 MHz clock CAL_DONE rises 81.5 us after the release (specification limit 100 us). CLK must run while RSTN is high, because the reset is released by counting its edges.
+
+RSTN has no minimum low time. A pulse of any length, down to a few nanoseconds between two CLK edges, sets the internal reset at once, clears CAL_DONE and the trim code, and restarts the sequence above from its rising edge, so the channel is calibrated again 81.5 us after the pulse ends. The compensator keeps the leakage that it holds through such a reset. The `rstn_pulse` bench checks this with a 0.2 us pulse after calibration.
 
 Hold PKD_RST high through power-up and calibration, and pulse it before every event whose peak you read, because the peak detector otherwise keeps the largest excursion since its last reset. A pulse of 1 us clears a 30 fC peak: 1 us into the reset PKD_OUT lies within 0.54 mV of its level at the end of a 2 us reset (`pkd_lin` at tt, ss_cold and ff_hot at e0eefa5, schematic, figure `reset_30fc_mv`). During reset PKD_OUT follows the shaper baseline, and within 1 us after PKD_RST falls it settles at the zero-signal tracking level, within 1 mV of its level in reset at every corner (`channel` in the sign-off run at 09af3e3, schematic). Under mismatch the level in reset can differ from the tracking level by several millivolts, so take the zero-signal level after the release, not during reset, and start events at least 1 us after it.
 
