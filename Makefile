@@ -19,7 +19,7 @@ export PDK ?= sky130A
 
 SIM_FLAGS := --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(SEED),--seed $(SEED)) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all netlist rtl layout symbols test signoff mc model-check flow crossings datasheet $(BENCHES)
+.PHONY: all netlist rtl layout symbols test signoff mc acquisition model-check flow crossings datasheet $(BENCHES)
 
 all: netlist rtl layout
 
@@ -93,6 +93,14 @@ mc: netlist rtl layout
 	-signoff sim $(CONFIG) calib --corner $(CORNER) --samples $(MC_SAMPLES) $(if $(SEED),--seed $(SEED)) -j $(JOBS) --out build/sim/mc-$(CORNER)
 	cp build/stamp/mc-$(CORNER)/source.txt build/sim/mc-$(CORNER)/
 	python3 -m meas.record build/sim/mc-$(CORNER) runs/calib-20-seeds-$(CORNER) "$(MC_COMMAND)"
+
+# Record start-up and calibration at 0, 3 and 10 nA at the three corners, failures too
+ATTEMPT ?= acquisition
+acquisition: netlist rtl layout
+	python3 -m meas.source build/stamp/$(ATTEMPT)
+	-signoff sim $(CONFIG) startup calib --corner tt,ss_cold,ff_hot --samples 0 --at leak=0,3n,10n -j $(JOBS) --out build/sim/$(ATTEMPT)
+	cp build/stamp/$(ATTEMPT)/source.txt build/sim/$(ATTEMPT)/
+	python3 -m meas.record build/sim/$(ATTEMPT) runs/$(ATTEMPT) "make acquisition ATTEMPT=$(ATTEMPT)"
 
 # Check the behavioural model on its known answers, then against the transistors
 model-check: netlist
