@@ -158,91 +158,121 @@ C {lab_pin.sym} -20 1280 0 0 {name=l87 lab=VBPF}
 C {lab_pin.sym} 20 1310 0 1 {name=l88 lab=IBK}
 C {lab_pin.sym} 20 1280 0 1 {name=l89 lab=VDD}
 T {one finger of M3: 0.1 uA to the compensator} -60 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1280 0 0 {name=M9 L=4 W=42 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1250 0 1 {name=l90 lab=VBP_TAIL}
-C {lab_pin.sym} 400 1280 0 0 {name=l91 lab=IREF}
-C {lab_pin.sym} 440 1310 0 1 {name=l92 lab=VSS}
-C {lab_pin.sym} 440 1280 0 1 {name=l93 lab=VSS}
-T {1 uA into the tail diode} 360 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1280 0 0 {name=M9 L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1250 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 400 1280 0 0 {name=l91 lab=VBPF}
+C {lab_pin.sym} 440 1310 0 1 {name=l92 lab=VBP_TAIL}
+C {lab_pin.sym} 440 1280 0 1 {name=l93 lab=VDD}
+T {returns 0.2 uA of the M40 sink, so the tail diode carries the PTAT current less a fixed share and rises faster than T} 360 1330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1280 0 0 {name=M10 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1250 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 820 1280 0 0 {name=l95 lab=VBP_TAIL}
 C {lab_pin.sym} 860 1310 0 1 {name=l96 lab=VBP_TAIL}
 C {lab_pin.sym} 860 1280 0 1 {name=l97 lab=VDD}
-T {CSA tail diode, 1/44 of the tail} 780 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1280 0 0 {name=M11 L=4 W=10 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {CSA tail diode, 1/88 of the tail} 780 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1280 0 0 {name=M11 L=4 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1250 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 1240 1280 0 0 {name=l99 lab=VBPF}
 C {lab_pin.sym} 1280 1310 0 1 {name=l100 lab=VBN_FOLD}
 C {lab_pin.sym} 1280 1280 0 1 {name=l101 lab=VDD}
-T {1 uA into the fold diode} 1200 1330 0 0 0.2 0.2 {}
+T {fixed 0.2 uA share of the fold diode current} 1200 1330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1280 0 0 {name=M12 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1250 0 1 {name=l102 lab=VBN_FOLD}
 C {lab_pin.sym} 1660 1280 0 0 {name=l103 lab=VBN_FOLD}
 C {lab_pin.sym} 1700 1310 0 1 {name=l104 lab=SF}
 C {lab_pin.sym} 1700 1280 0 1 {name=l105 lab=VSS}
 T {fold diode, 1/28 of a CSA fold sink} 1620 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1280 0 0 {name=R1 W=0.5 L=600 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1280 0 0 {name=R1 W=0.5 L=544.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1250 0 0 {name=l106 lab=SF}
 C {lab_pin.sym} 2100 1310 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 2080 1280 0 0 {name=l108 lab=VSS}
 T {28 x the CSA fold resistor, so the fold mirror ratio holds} 2040 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M13 L=4 W=10 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l109 lab=VDD}
-C {lab_pin.sym} -20 1600 0 0 {name=l110 lab=VBPF}
-C {lab_pin.sym} 20 1630 0 1 {name=l111 lab=VBN_CASC}
-C {lab_pin.sym} 20 1600 0 1 {name=l112 lab=VDD}
-T {1 uA into the cascode diode} -60 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1600 0 0 {name=M14 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1570 0 1 {name=l113 lab=VBN_CASC}
-C {lab_pin.sym} 400 1600 0 0 {name=l114 lab=VBN_CASC}
-C {lab_pin.sym} 440 1630 0 1 {name=l115 lab=SC}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M36 L=4 W=92 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l109 lab=PTD}
+C {lab_pin.sym} -20 1600 0 0 {name=l110 lab=IREF}
+C {lab_pin.sym} 20 1630 0 1 {name=l111 lab=SPT}
+C {lab_pin.sym} 20 1600 0 1 {name=l112 lab=VSS}
+T {PTAT cell, fold share: fingers of M1 at a sixth of its current density} -60 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1600 0 0 {name=M40 L=4 W=310 nf=155 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1570 0 1 {name=l113 lab=VBP_TAIL}
+C {lab_pin.sym} 400 1600 0 0 {name=l114 lab=IREF}
+C {lab_pin.sym} 440 1630 0 1 {name=l115 lab=SPT}
 C {lab_pin.sym} 440 1600 0 1 {name=l116 lab=VSS}
-T {cascode diode, 1/6 of a CSA cascode} 360 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1600 0 0 {name=M35 L=2 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1570 0 1 {name=l117 lab=SC}
-C {lab_pin.sym} 820 1600 0 0 {name=l118 lab=SC}
-C {lab_pin.sym} 860 1630 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 860 1600 0 1 {name=l120 lab=VSS}
-T {wide copy of M16: SC and so the fold nodes sit about 0.12 V below VREF, where the CSA output rests} 780 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1600 0 0 {name=M15 L=4 W=10 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1570 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} 1240 1600 0 0 {name=l122 lab=VBPF}
-C {lab_pin.sym} 1280 1630 0 1 {name=l123 lab=VREF}
-C {lab_pin.sym} 1280 1600 0 1 {name=l124 lab=VDD}
-T {1 uA into the reference diode} 1200 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1600 0 0 {name=M16 L=2 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1570 0 1 {name=l125 lab=VREF}
-C {lab_pin.sym} 1660 1600 0 0 {name=l126 lab=VREF}
-C {lab_pin.sym} 1700 1630 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 1700 1600 0 1 {name=l128 lab=VSS}
-T {reference diode, 0.65 V at tt} 1620 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1600 0 0 {name=M17 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1570 0 1 {name=l129 lab=VBN_FILT_TAIL}
-C {lab_pin.sym} 2080 1600 0 0 {name=l130 lab=VBN_FILT_TAIL}
-C {lab_pin.sym} 2120 1630 0 1 {name=l131 lab=VBP_TAIL}
-C {lab_pin.sym} 2120 1600 0 1 {name=l132 lab=VSS}
-T {W/L 100 x the CSA tail filter device, so that one conducts about 2 nS} 2040 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=M18 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1890 0 1 {name=l133 lab=VDD}
-C {lab_pin.sym} -20 1920 0 0 {name=l134 lab=VBPF}
-C {lab_pin.sym} 20 1950 0 1 {name=l135 lab=VBN_FILT_TAIL}
-C {lab_pin.sym} 20 1920 0 1 {name=l136 lab=VDD}
-T {about 8 nA into M17} -60 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1920 0 0 {name=M19 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1890 0 1 {name=l137 lab=VBN_FILT_FOLD}
-C {lab_pin.sym} 400 1920 0 0 {name=l138 lab=VBN_FILT_FOLD}
-C {lab_pin.sym} 440 1950 0 1 {name=l139 lab=VBN_FOLD}
-C {lab_pin.sym} 440 1920 0 1 {name=l140 lab=VSS}
-T {W/L 100 x the CSA fold filter device} 360 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1920 0 0 {name=M20 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1890 0 1 {name=l141 lab=VDD}
-C {lab_pin.sym} 820 1920 0 0 {name=l142 lab=VBPF}
-C {lab_pin.sym} 860 1950 0 1 {name=l143 lab=VBN_FILT_FOLD}
-C {lab_pin.sym} 860 1920 0 1 {name=l144 lab=VDD}
-T {about 8 nA into M19} 780 1970 0 0 0.2 0.2 {}
-T {Bias and references} -400 -560 0 0 0.25 0.25 {}
-T {M1 M2 M3: IREF diode and PMOS mirror, filtered to VBPF by M23 M24 M25 M33} -400 -520 0 0 0.25 0.25 {}
-T {M21 M22 R2: degenerated mirror for IB_HP and IB_INT (M4 M5), filtered by M27 M28 M29 M34} -400 -480 0 0 0.25 0.25 {}
-T {M9 M10: CSA tail bias, M11 M12 R1: fold bias, M13 M14 M35: cascode bias, M15 M16: VREF} -400 -440 0 0 0.25 0.25 {}
+T {PTAT cell, tail share: 1.30 uA out of the tail diode at tt, 1.15 at ss_cold, 1.52 at ff_hot} 360 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1600 0 0 {name=R3 W=0.5 L=51.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1570 0 0 {name=l117 lab=SPT}
+C {lab_pin.sym} 840 1630 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 820 1600 0 0 {name=l119 lab=VSS}
+T {34 kohm: n UT ln(6) / R3 sets the PTAT current. Its low corner at ff adds to the slope} 780 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1600 0 0 {name=M37 L=4 W=7 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1570 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 1240 1600 0 0 {name=l121 lab=PTD}
+C {lab_pin.sym} 1280 1630 0 1 {name=l122 lab=PTD}
+C {lab_pin.sym} 1280 1600 0 1 {name=l123 lab=VDD}
+T {PTAT mirror diode} 1200 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1600 0 0 {name=M39 L=4 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1570 0 1 {name=l124 lab=VDD}
+C {lab_pin.sym} 1660 1600 0 0 {name=l125 lab=PTD}
+C {lab_pin.sym} 1700 1630 0 1 {name=l126 lab=VBN_FOLD}
+C {lab_pin.sym} 1700 1600 0 1 {name=l127 lab=VDD}
+T {0.88 uA PTAT share of the fold diode, so the folds follow the tail} 1620 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1600 0 0 {name=M13 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1570 0 1 {name=l128 lab=VDD}
+C {lab_pin.sym} 2080 1600 0 0 {name=l129 lab=VBP_TAIL}
+C {lab_pin.sym} 2120 1630 0 1 {name=l130 lab=VBN_CASC}
+C {lab_pin.sym} 2120 1600 0 1 {name=l131 lab=VDD}
+T {1 uA into the cascode diode from the tail gate: the fold nodes rise with the tail current at ff_hot, where the fold resistors need the room, and fall at ss_cold, where D2 needs it} 2040 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=M14 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 1 {name=l132 lab=VBN_CASC}
+C {lab_pin.sym} -20 1920 0 0 {name=l133 lab=VBN_CASC}
+C {lab_pin.sym} 20 1950 0 1 {name=l134 lab=SC}
+C {lab_pin.sym} 20 1920 0 1 {name=l135 lab=VSS}
+T {cascode diode, 1/6 of a CSA cascode} -60 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1920 0 0 {name=M35 L=2 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1890 0 1 {name=l136 lab=SC}
+C {lab_pin.sym} 400 1920 0 0 {name=l137 lab=SC}
+C {lab_pin.sym} 440 1950 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 440 1920 0 1 {name=l139 lab=VSS}
+T {copy of M16 at 7.8 times its width: the fold nodes sit about 0.12 V below VREF, where the CSA output rests} 360 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1920 0 0 {name=M15 L=4 W=10 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1890 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} 820 1920 0 0 {name=l141 lab=VBPF}
+C {lab_pin.sym} 860 1950 0 1 {name=l142 lab=VREF}
+C {lab_pin.sym} 860 1920 0 1 {name=l143 lab=VDD}
+T {1 uA into the reference diode} 780 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1920 0 0 {name=M16 L=2 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1890 0 1 {name=l144 lab=VREF}
+C {lab_pin.sym} 1240 1920 0 0 {name=l145 lab=VREF}
+C {lab_pin.sym} 1280 1950 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 1280 1920 0 1 {name=l147 lab=VSS}
+T {reference diode, 0.65 V at tt} 1200 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1920 0 0 {name=M17 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1890 0 1 {name=l148 lab=VBN_FILT_TAIL}
+C {lab_pin.sym} 1660 1920 0 0 {name=l149 lab=VBN_FILT_TAIL}
+C {lab_pin.sym} 1700 1950 0 1 {name=l150 lab=VBP_TAIL}
+C {lab_pin.sym} 1700 1920 0 1 {name=l151 lab=VSS}
+T {W/L 100 x the CSA tail filter device, so that one conducts about 2 nS} 1620 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1920 0 0 {name=M18 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1890 0 1 {name=l152 lab=VDD}
+C {lab_pin.sym} 2080 1920 0 0 {name=l153 lab=VBPF}
+C {lab_pin.sym} 2120 1950 0 1 {name=l154 lab=VBN_FILT_TAIL}
+C {lab_pin.sym} 2120 1920 0 1 {name=l155 lab=VDD}
+T {about 8 nA into M17} 2040 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2240 0 0 {name=M19 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2210 0 1 {name=l156 lab=VBN_FILT_FOLD}
+C {lab_pin.sym} -20 2240 0 0 {name=l157 lab=VBN_FILT_FOLD}
+C {lab_pin.sym} 20 2270 0 1 {name=l158 lab=VBN_FOLD}
+C {lab_pin.sym} 20 2240 0 1 {name=l159 lab=VSS}
+T {W/L 100 x the CSA fold filter device} -60 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2240 0 0 {name=M20 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2210 0 1 {name=l160 lab=VDD}
+C {lab_pin.sym} 400 2240 0 0 {name=l161 lab=VBPF}
+C {lab_pin.sym} 440 2270 0 1 {name=l162 lab=VBN_FILT_FOLD}
+C {lab_pin.sym} 440 2240 0 1 {name=l163 lab=VDD}
+T {about 8 nA into M19} 360 2290 0 0 0.2 0.2 {}
+T {Bias and references} -400 -600 0 0 0.25 0.25 {}
+T {M1 M2 M3: IREF diode and PMOS mirror, filtered to VBPF by M23 M24 M25 M33} -400 -560 0 0 0.25 0.25 {}
+T {M21 M22 R2: degenerated mirror for IB_HP and IB_INT (M4 M5), filtered by M27 M28 M29 M34} -400 -520 0 0 0.25 0.25 {}
+T {M9 M10 M40: CSA tail bias, M11 M12 R1 M39: fold bias, M13 M14 M35: cascode bias, M15 M16: VREF} -400 -480 0 0 0.25 0.25 {}
+T {M36 M40 R3: PTAT cell on the IREF diode, mirrored to the fold diode by M37 M39} -400 -440 0 0 0.25 0.25 {}
 T {M17-M20: gate bias for the CSA filter devices} -400 -400 0 0 0.25 0.25 {}

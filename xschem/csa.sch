@@ -34,25 +34,25 @@ C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=VBPT}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VDD}
-T {44 units of the 5/1 bias diode: 44 uA, 27% below the two folds} 780 50 0 0 0.2 0.2 {}
+T {44 units of the 5/1 bias diode: 47 uA at tt, 40 at ss_cold, 56 at ff_hot. The diode current has a PTAT share, so the pair holds its gm at 70 C} 780 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M4 L=2 W=224 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=X1}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=VBNF}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=S1}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VSS}
-T {28 units of the 8/2 bias diode: 28 uA in weak inversion, gm R1 near 10 so its own noise is divided out} 1200 50 0 0 0.2 0.2 {}
+T {28 units of the 8/2 bias diode: 30 uA at tt in weak inversion, gm R1 near 8 so its own noise is divided out. The bias diode has a PTAT share too, so each output branch keeps 6.4 uA or more} 1200 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M5 L=2 W=224 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=X2}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=VBNF}
 C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=S2}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=VSS}
 T {matches M4} 1620 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=R1 W=2 L=87 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=R1 W=2 L=79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l21 lab=S1}
 C {lab_pin.sym} 2100 30 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 2080 0 0 0 {name=l23 lab=VSS}
-T {14.3 kohm, 0.4 V: the sink noise is close to 4kT/R1, with as much headroom as the output at rest leaves} 2040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=R2 W=2 L=87 model=res_high_po spiceprefix=X mult=1}
+T {12.8 kohm, 0.40 V: the sink noise is close to 4kT/R1. 0.40 V is what X1 leaves at ff_hot, where it sits lowest} 2040 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=R2 W=2 L=79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 290 0 0 {name=l24 lab=S2}
 C {lab_pin.sym} 0 350 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} -20 320 0 0 {name=l26 lab=VSS}
@@ -62,35 +62,35 @@ C {lab_pin.sym} 440 290 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 400 320 0 0 {name=l28 lab=VBNC}
 C {lab_pin.sym} 440 350 0 1 {name=l29 lab=X1}
 C {lab_pin.sym} 440 320 0 1 {name=l30 lab=VSS}
-T {6 units of the 16/2 cascode diode: X1 sits 0.12 V below VREF. Drawn large because X1 is only about 50 kohm (the pair output resistance)} 360 370 0 0 0.2 0.2 {}
+T {6 units of the 16/2 cascode diode: X1 sits 0.13 V below the output at tt. Drawn large because X1 is only about 50 kohm (the pair output resistance)} 360 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 320 0 0 {name=M7 L=2 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 290 0 1 {name=l31 lab=D2}
 C {lab_pin.sym} 820 320 0 0 {name=l32 lab=VBNC}
 C {lab_pin.sym} 860 350 0 1 {name=l33 lab=X2}
 C {lab_pin.sym} 860 320 0 1 {name=l34 lab=VSS}
 T {matches M6, keeps M2 saturated at ff_hot} 780 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 320 0 0 {name=M8 L=0.18 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 320 0 0 {name=M8 L=0.18 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 290 0 1 {name=l35 lab=P8}
 C {lab_pin.sym} 1240 320 0 0 {name=l36 lab=D2}
 C {lab_pin.sym} 1280 350 0 1 {name=l37 lab=D2}
 C {lab_pin.sym} 1280 320 0 1 {name=l38 lab=P8}
-T {160/0.18 in its own well for a low VSG, so D2 stays above X2 at ss_cold with R8 dropping 0.37 V. Its 1/f is divided by (1 + gm R8) squared} 1200 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 320 0 0 {name=R8 W=0.5 L=81 model=res_high_po spiceprefix=X mult=1}
+T {320/0.18 in its own well for a low VSG, so D2 stays 80 mV above X2 at ss_cold and 1.7 V. A longer load costs that headroom. Its 1/f is divided by (1 + gm R8) squared} 1200 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 320 0 0 {name=R8 W=0.5 L=67.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 290 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 1680 350 0 0 {name=l40 lab=P8}
 C {lab_pin.sym} 1660 320 0 0 {name=l41 lab=VDD}
-T {55 kohm, 0.33 V: the load noise near 4kT/R8} 1620 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 320 0 0 {name=M9 L=0.18 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {46 kohm, 0.33 V at tt: the load noise near 4kT/R8, with as much drop as D2 leaves at ss_cold} 1620 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 320 0 0 {name=M9 L=0.18 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 290 0 1 {name=l42 lab=P9}
 C {lab_pin.sym} 2080 320 0 0 {name=l43 lab=D2}
 C {lab_pin.sym} 2120 350 0 1 {name=l44 lab=OUT}
 C {lab_pin.sym} 2120 320 0 1 {name=l45 lab=P9}
 T {matches M8, output pull-up} 2040 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=R9 W=0.5 L=84 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=R9 W=0.5 L=71.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 610 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 0 670 0 0 {name=l47 lab=P9}
 C {lab_pin.sym} -20 640 0 0 {name=l48 lab=VDD}
-T {3.5% above R8, because M9 sees 0.2 V more VSD than M8 at rest. Nulls the systematic offset, which the compensator needs below 0.1 mV} -60 690 0 0 0.2 0.2 {}
+T {5% above R8, because M9 sees 0.2 V more VSD than M8 at rest. Nulls the systematic offset at tt, which leaves -0.9 mV at ss_cold and +2 mV at ff_hot} -60 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 640 0 0 {name=C1 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 610 0 0 {name=l49 lab=IN}
 C {lab_pin.sym} 420 670 0 0 {name=l50 lab=FB}
@@ -177,24 +177,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1280 0 0 {name=C8 model=cap_mim_m3_1 W=27
 C {lab_pin.sym} 2100 1250 0 0 {name=l99 lab=VBNF}
 C {lab_pin.sym} 2100 1310 0 0 {name=l100 lab=VSS}
 T {fold filter unit} 2040 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M21 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M21 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l101 lab=VBN_CASC}
 C {lab_pin.sym} -20 1600 0 0 {name=l102 lab=VGC}
 C {lab_pin.sym} 20 1630 0 1 {name=l103 lab=VBNC}
-C {lab_pin.sym} 20 1600 0 1 {name=l104 lab=VSS}
-T {cascode gate filter: X1 follows VBNC and couples into IN through M1} -60 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1600 0 0 {name=M26 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1570 0 1 {name=l105 lab=VGC}
+C {lab_pin.sym} 20 1600 0 1 {name=l104 lab=VDD}
+T {cascode gate filter, a pfet because VBN_CASC sits too high for an nfet replica at ss_cold and 1.7 V (VBNC then floated 54 mV low)} -60 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1600 0 0 {name=M26 L=2 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1570 0 1 {name=l105 lab=VBN_CASC}
 C {lab_pin.sym} 400 1600 0 0 {name=l106 lab=VGC}
-C {lab_pin.sym} 440 1630 0 1 {name=l107 lab=VBN_CASC}
-C {lab_pin.sym} 440 1600 0 1 {name=l108 lab=VSS}
-T {replica diode on VBN_CASC for the M21 gate} 360 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1600 0 0 {name=M27 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1570 0 1 {name=l109 lab=VDD}
-C {lab_pin.sym} 820 1600 0 0 {name=l110 lab=VBPT}
-C {lab_pin.sym} 860 1630 0 1 {name=l111 lab=VGC}
-C {lab_pin.sym} 860 1600 0 1 {name=l112 lab=VDD}
-T {a few nA into M26} 780 1650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 1630 0 1 {name=l107 lab=VGC}
+C {lab_pin.sym} 440 1600 0 1 {name=l108 lab=VDD}
+T {replica diode below VBN_CASC for the M21 gate} 360 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1600 0 0 {name=M27 L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1570 0 1 {name=l109 lab=VGC}
+C {lab_pin.sym} 820 1600 0 0 {name=l110 lab=NCL}
+C {lab_pin.sym} 860 1630 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 860 1600 0 1 {name=l112 lab=VSS}
+T {about 3 nA out of M26, an eighth of the M35 diode} 780 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1600 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1570 0 1 {name=l113 lab=VBN_CASC}
 C {lab_pin.sym} 1240 1600 0 0 {name=l114 lab=RSTB}
