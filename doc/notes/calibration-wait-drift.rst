@@ -54,7 +54,11 @@ ss_cold     0.119 fC            7
 ff_hot      0.065 fC            4
 ==========  ==================  ==================
 
-A longer wait does not fit the 100 us limit, so the remaining drift
-has to come out of the compensator's slow loop, whose damping and
-acquisition in reset are open, and ``cal_settled`` stands in
-``signoff/pending`` until then.
+Since then the logic holds the front end's reset 32 cycles after RSTN
+rises and searches 32 cycles after that, so CAL_DONE still rises at
+81.5 us. The rebuilt compensator acquires the leakage while the reset
+is on, with the CSA's feedback open, so the CSA no longer swings after
+the release. The sign-off run at e1d5da2 (schematic, comparator core
+extracted) gives a worst drift of 0.051 fC over 10 samples at each
+corner (ff_hot sample 2), and at most 0.026 fC without mismatch at 0, 3
+and 10 nA, so ``cal_settled`` and ``cal_settled_leak`` are met.

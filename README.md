@@ -32,7 +32,7 @@ The leaves are xschem schematics in `xschem/`. `netlist/argrim_afe.spice` joins 
 The rows below are the specification's limits as `signoff run` judged them. A row whose status is not met stands in `signoff/pending` with its reason. The datasheet in `doc/datasheet.md` has the pins, the power-up sequence and the plots.
 
 <!-- results begin -->
-These tables were written by `doc/results.py` from the `signoff run` of each configuration at commit 09af3e3.
+These tables were written by `doc/results.py` from the `signoff run` of each configuration at commit e1d5da2.
 
 Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, with the comparator core extracted from its layout.
 
@@ -40,29 +40,38 @@ Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, wi
 |---|---|---|---|---|---|---|---|
 | Whole channel from power-up: calibrates, hits above threshold only, holds and resets the peak (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole channel from power-up: calibrates, hits above threshold only, holds and resets the peak (every corner) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Equivalent noise charge, 1 pF detector, 3 nA leakage, from .noise on the transistors | at most 250 | 2567.6 | e- | ff_hot | 2422.3 | 2567.6 | missed on the schematic |
-| Charge gain at the shaper output, 15 mV/fC +-20% | at least 12, at most 18 | 17.332 | mV/fC | ff_hot | 14.084 | 17.332 | met on the schematic |
-| Peaking time at the shaper output, 0.5 us +-25% | at least 0.375, at most 0.625 | 0.55546 | us | ss_cold | 0.47501 | 0.55546 | met on the schematic |
-| CSA output DC shift as leakage steps from 0 to 10 nA | at most 150 | 4.6318 | mV | ss_cold | 4.1824 | 4.6318 | met on the schematic |
-| Charge gain change as leakage steps from 0 to 10 nA | at most 5 | 0.26083 | % | ff_hot | 0.076183 | 0.26083 | met on the schematic |
-| Input-referred threshold offset after calibration, worst seed, extracted comparator core | at most 0.3 |  | fC |  |  |  | not measured |
-| Input-referred threshold offset before trim (reported) | no limit |  | fC |  |  |  | not measured (stretch) |
-| Calibration finished after reset release | at most 100 |  | us |  |  |  | not measured |
+| Equivalent noise charge, 1 pF detector, 3 nA leakage, from .noise on the transistors | at most 250 | 2575.8 | e- | ff_hot | 2367.6 | 2575.8 | missed on the schematic |
+| Charge gain at the shaper output, 15 mV/fC +-20% | at least 12, at most 18 | 17.161 | mV/fC | ff_hot | 14.452 | 17.161 | met on the schematic |
+| Peaking time at the shaper output, 0.5 us +-25% | at least 0.375, at most 0.625 | 0.61674 | us | ss_cold | 0.51285 | 0.61674 | met on the schematic |
+| CSA output DC shift as leakage steps from 0 to 10 nA | at most 150 | 2.3808 | mV | ff_hot | 1.9852 | 2.3808 | met on the schematic |
+| Charge gain change as leakage steps from 0 to 10 nA | at most 5 | 0.35298 | % | ff_hot | 0.27247 | 0.35298 | met on the schematic |
+| Input-referred threshold offset after calibration, worst seed, extracted comparator core | at most 0.3 | 0.16506 | fC | tt sample 9 | 0.00023568 | 0.16506 | met on the schematic |
+| Input-referred threshold offset before trim (reported) | no limit | 0.070407 | fC | tt sample 1 | 0.029696 | 1.9231 | measured on the schematic (stretch) |
+| Calibration finished after reset release | at most 100 | 81.506 | us | ss_cold sample 2 | 81.506 | 81.506 | met on the schematic |
 | Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV) | at least 50 | 62.347 | mV | tt | 62.347 | 62.967 | met on the schematic |
-| Supply power, idle after calibration | at most 160 | 143.37 | uW | tt | 143.37 | 143.37 | met on the schematic |
-| Peak-detector output, largest deviation from the straight line over 1 to 30 fC, in % of the 30 fC output | at most 1 | 0.41275 | % | tt | 0.41275 | 0.41275 | met on the schematic (stretch) |
-| Equivalent noise charge under the binding conditions, stretch | at most 220 | 2567.6 | e- | ff_hot | 2422.3 | 2567.6 | missed on the schematic (stretch) |
-| Phase margin of the charge amplifier loop with the 1 pF detector | at least 45 | 73.397 | deg | ss_cold | 73.397 | 91.519 | met on the schematic |
-| Phase margin of the shaper's high-pass amplifier loop | at least 45 | 53.088 | deg | ff_hot | 53.088 | 56.864 | met on the schematic |
-| Phase margin of the peak detector's tracking loop | at least 45 | 50.916 | deg | ff_hot | 50.916 | 55.324 | met on the schematic |
-| From the supply ramp to bias currents within 5% and CSA output and shaper baseline within 5 mV of their final values | at most 50 | 20.068 | us | ff_hot | 20.026 | 20.068 | met on the schematic |
-| Verilog-A model against the transistors, shaper peak amplitude at 10 fC | at most 5 | 3.1792 | % | tt | 3.0987 | 3.1792 | met on the schematic |
+| Supply power, idle after calibration | at most 160 | 152.2 | uW | tt | 152.2 | 152.2 | met on the schematic |
+| Peak-detector output, largest deviation from the straight line over 1 to 30 fC, in % of the 30 fC output | at most 1 | 1.359 | % | tt | 1.359 | 1.359 | missed on the schematic (stretch) |
+| Equivalent noise charge under the binding conditions, stretch | at most 220 | 2575.8 | e- | ff_hot | 2367.6 | 2575.8 | missed on the schematic (stretch) |
+| Phase margin of the charge amplifier loop with the 1 pF detector | at least 45 | 88.702 | deg | ss_cold | 88.702 | 97.516 | met on the schematic |
+| Phase margin of the shaper's high-pass amplifier loop | at least 45 | 72.625 | deg | ff_hot | 72.625 | 74.734 | met on the schematic |
+| Phase margin of the peak detector's tracking loop | at least 45 | 50.957 | deg | ff_hot | 50.957 | 55.409 | met on the schematic |
+| From the supply ramp to bias currents within 5% and CSA output and shaper baseline within 5 mV of their final values | at most 50 | 43.051 | us | ff_hot | 42.008 | 43.051 | met on the schematic |
+| Verilog-A model against the transistors, shaper peak amplitude at 10 fC | at most 5 | 2.5029 | % | ss_cold | 0.67301 | 2.5029 | met on the schematic |
 | Self-checking bench of the calibration logic around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 4.385 | ns | tt | 4.385 | 4.385 | met |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.158 | ns | tt | 0.158 | 0.158 | met |
-| Shaper baseline drift between the MSB decision and the threshold ramps, a fifth of the offset limit | at most 0.06 |  | fC |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 4.38 | ns | tt | 4.38 | 4.38 | met |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.161 | ns | tt | 0.161 | 0.161 | met |
+| Shaper baseline drift between the MSB decision and the threshold ramps, a fifth of the offset limit | at most 0.06 | 0.051219 | fC | ff_hot sample 2 | 0.0010785 | 0.051219 | met on the schematic |
+| Noise of the front end without the shaper (detector leakage, compensator, CSA, bias), the sum of the plan's lines | at most 232 | 245.57 | e- | ff_hot | 236.73 | 245.57 | missed on the schematic |
+| Damping of the compensator's slow loop, least damped pole pair of the CSA output's response to a current at IN | at least 0.7 | 1.0832 |  | ff_hot leak=10n | 1.0832 | 4.0982 | met on the schematic |
+| Front end settled after the supply ramp, at 0, 3 and 10 nA of detector leakage | at most 50 | 70.156 | us | ss_cold leak=0 | 42.008 | 70.156 | missed on the schematic |
+| Front end settled after the supply ramp, worst mismatch sample | at most 50 | 142.44 | us | ff_hot sample 12 | 42.008 | 142.44 | missed on the schematic |
+| Threshold offset after calibration at 0, 3 and 10 nA of detector leakage | at most 0.3 | 0.11059 | fC | ss_cold leak=3n | 0.058489 | 0.11059 | met on the schematic |
+| Calibration finished after reset release, at 0, 3 and 10 nA of detector leakage | at most 100 | 81.506 | us | ss_cold leak=0 | 81.506 | 81.506 | met on the schematic |
+| Shaper baseline drift between the MSB decision and the threshold ramps, at 0, 3 and 10 nA of detector leakage | at most 0.06 | 0.025528 | fC | ff_hot leak=0 | 0.00088712 | 0.025528 | met on the schematic |
+| A 0.2 us RSTN pulse after calibration clears CAL_DONE, recalibrates within 100 us to within 1 LSB, and leaves the CSA output within 5 mV | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Comparator hits within 390 us of a 30 fC event at VTH = VBL + 45 mV, code 16, while the CSA returns | at least 1, at most 1 | 1 |  | tt leak=0 | 1 | 1 | met on the schematic |
 
 Comparator core (`signoff/comparator.toml`): extracted from its layout.
 
@@ -77,6 +86,19 @@ Comparator core (`signoff/comparator.toml`): extracted from its layout.
 The noise bench prints each block's share of the ENC, grouped by instance, so that the plan's noise table can be checked line by line. The front end without the shaper is also a row of the project's own configuration (`front_end_noise`, at most 232 e-).
 
 <!-- noise begin -->
+Written by `doc/results.py` from the noise bench of the `signoff run` at commit e1d5da2 (schematic netlists, comparator core extracted), in e- rms at the input, each beside its line of the plan.
+
+| Block | tt | line | ss_cold | line | ff_hot | line |
+|---|---|---|---|---|---|---|
+| detector leakage, 3 nA shot | 139 | 134 | 146 | 142 | 136 | 126 |
+| krummenacher | 146 | 141 | 146 | 149 | 148 | 132 |
+| csa | 122 | 118 | 112 | 104 | 136 | 138 |
+| bias and references | 29 | 25 | 27 | 21 | 33 | 30 |
+| front end without the shaper | 237 | 229 | 237 | 232 | 246 | 231 |
+| shaper_hp | 2162 | 45 | 2157 | 43 | 2319 | 48 |
+| shaper_int | 972 | 54 | 937 | 52 | 1084 | 55 |
+| comparator and peak detector | 20 | 20 | 19 | 20 | 23 | 21 |
+| total (ENC) | 2386 | 240 | 2368 | 242 | 2576 | 243 |
 <!-- noise end -->
 
 ## Use
@@ -104,7 +126,7 @@ Other targets:
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges and records them in `runs/crossings` |
 | `make datasheet` | redraws the plots, the results tables and the layout picture from the last sign-off runs and the drawn core |
 
-The calib and channel decks, the longest, each took 40 s of CPU on one ngspice thread at tt, timed with `/usr/bin/time` on the decks that `signoff sim` wrote at commit 290f277 while other simulations ran on the machine. A whole `.ci/run` took 13 minutes on 8 cores, on a clean clone of commit 4008437 with an empty HOME.
+The startup deck simulates 200 us of the front end from the supply ramp and is the longest single run: four runs at tt, one after another on one ngspice thread, took 198 s of CPU in all, timed with `/usr/bin/time` around `signoff sim` at commit b061b18 while other simulations ran on the machine. The calib and channel decks each took 40 s of CPU at tt at commit 290f277. A whole `.ci/run` took 27 minutes on 8 cores, on a clean clone of commit e1d5da2 with an empty HOME, while the 20-seed calibration runs of `make mc` shared the machine.
 
 The symbols in `xschem/*.sym` were made from the schematics by `make symbols` (xschem's make_symbol). The results tables in this file and in `doc/datasheet.md` are written by `doc/results.py`, the plots by `doc/plots.py`, and the layout picture by `doc/layout_plot.py` (run with `$PYTHON_EXE`, which has the klayout module).
 
