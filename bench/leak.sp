@@ -1,26 +1,32 @@
-Argrim leakage compensation
+Argrim leakage step
 .include ../netlist/argrim_afe.spice
 .include afe_fixture.spice
 .include afe_static.spice
 
 .param vdd=1.8 vth_above=45m rst_level=0 pkd_rst_level=0 cal_level=0 code=16
 
-* Leakage, stepped by alter between runs, and a 10 fC charge pulse
-ileak in 0 dc 0
-isig in 0 pwl(0 0 5u 0 5.001u 1u 5.01u 1u 5.011u 0)
+* Leakage stepped within 1 us, from 0 and from 3 nA to 10 nA, then from 10 nA to 0
+.param leak_from=0 leak_to=10n
+ileak in 0 pwl(0 {leak_from} 100u {leak_from} 101u {leak_to})
+
+* 10 fC before the step and near the end
+isig in 0 pwl(0 0 20u 0 20.001u 1u 20.01u 1u 20.011u 0 1900u 0 1900.001u 1u 1900.01u 1u 1900.011u 0)
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(xafe.vcsa) v(xafe.vsh)
-tran 5n 30u
-wrdata leak0.dat v(xafe.vcsa) v(xafe.vsh)
-alter ileak dc=3n
-tran 5n 30u
-wrdata leak3.dat v(xafe.vcsa) v(xafe.vsh)
-alter ileak dc=10n
-tran 5n 30u
-wrdata leak10.dat v(xafe.vcsa) v(xafe.vsh)
+tran 20n 2m 0 100n
+wrdata step0.dat v(xafe.vcsa) v(xafe.vsh)
+alterparam leak_from=3n
+reset
+tran 20n 2m 0 100n
+wrdata step3.dat v(xafe.vcsa) v(xafe.vsh)
+alterparam leak_from=10n
+alterparam leak_to=0
+reset
+tran 20n 2m 0 100n
+wrdata fall10.dat v(xafe.vcsa) v(xafe.vsh)
 .endc
 .end

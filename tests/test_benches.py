@@ -49,31 +49,66 @@ def test_tran_gain_and_peaking(table_writer, tmp_path):
     assert figures["gain_1fc_mv_fc"] == pytest.approx(14.65, rel=1e-3)
 
 
-def test_leak_shift_gain_change_and_decay(table_writer, tmp_path):
-    t = np.arange(0, 30e-6, 5e-9)
-    for nanoamps, level, height, tau in ((0, 0.65, 0.1465, 5e-6), (3, 0.68, 0.146, 5.2e-6), (10, 0.75, 0.1430, 5.5e-6)):
-        vcsa = level + np.where(t > 5e-6, 0.1 * np.exp(-(t - 5e-6) / tau), 0.0)
-        table_writer(f"leak{nanoamps}.dat", {"time": t, "v(xafe.vcsa)": vcsa, "v(xafe.vsh)": shaped(t, {5e-6: height})})
+def step_run(t, level, height_before, height_after, final, tau=5e-6):
+    """A leakage-step run: 10 fC at 20 us, a step at 100 us that leaves the CSA at final(t), 10 fC at 1.9 ms."""
+    vcsa = level + np.where(t > 20e-6, 0.1 * np.exp(-(t - 20e-6) / tau), 0.0)
+    vcsa = np.where(t > 100e-6, level + final(t), vcsa)
+    return vcsa, shaped(t, {20e-6: height_before, 1.9e-3: height_after})
+
+
+def write_steps(table_writer, runs):
+    t = np.arange(0, 2e-3, 20e-9)
+    for name, (level, before, after, final) in runs.items():
+        vcsa, vsh = step_run(t, level, before, after, final)
+        table_writer(name, {"time": t, "v(xafe.vcsa)": vcsa, "v(xafe.vsh)": vsh})
+
+
+def three_runs(first, second, third):
+    return {"step0.dat": first, "step3.dat": second, "fall10.dat": third}
+
+
+def test_leak_step_shift_gain_change_and_decay(table_writer, tmp_path):
+    settle = lambda t: 0.5 * np.exp(-(t - 100e-6) / 200e-6) + 0.02
+    fall = lambda t: -0.3 * np.exp(-(t - 100e-6) / 100e-6) - 0.01
+    write_steps(table_writer, three_runs((0.65, 0.1465, 0.1430, settle), (0.68, 0.1460, 0.1460, lambda t: np.full_like(t, -0.004)),
+                                         (0.70, 0.1400, 0.1456, fall)))
     figures = leak.measure(tmp_path)
-    assert figures["shift_mv"] == pytest.approx(100, rel=1e-3)
+    assert figures["shift_mv"] == pytest.approx(20 + 500 * np.exp(-1400 / 200), rel=1e-2)
     assert figures["gain_change_pct"] == pytest.approx(100 * 0.0035 / 0.1465, rel=1e-2)
+    assert figures["gain_10na_mv_fc"] == pytest.approx(14.00, rel=1e-3)
+    assert figures["shift_fall_mv"] == pytest.approx(10, rel=1e-2)
+    assert figures["gain_change_fall_pct"] == pytest.approx(4.0, rel=1e-2)
     assert figures["tau_f_0na_us"] == pytest.approx(5.0, rel=1e-3)
-    assert figures["tau_f_10na_us"] == pytest.approx(5.5, rel=1e-3)
+    assert figures["vcsa_3na_v"] == pytest.approx(0.68, abs=1e-4)
+    assert figures["shift_3na_mv"] == pytest.approx(4, rel=1e-3)
+    assert figures["gain_change_3na_pct"] == pytest.approx(0, abs=1e-3)
 
 
-def test_leak_gain_change_counts_a_fall_and_a_rise_alike(table_writer, tmp_path):
-    t = np.arange(0, 30e-6, 5e-9)
-    for heights in ((0.1465, 0.1318), (0.1318, 0.1465)):
-        for nanoamps, height in zip((0, 3, 10), (heights[0], heights[0], heights[1])):
-            vcsa = 0.65 + np.where(t > 5e-6, 0.1 * np.exp(-(t - 5e-6) / 5e-6), 0.0)
-            table_writer(f"leak{nanoamps}.dat", {"time": t, "v(xafe.vcsa)": vcsa, "v(xafe.vsh)": shaped(t, {5e-6: height})})
-        expected = 100 * abs(heights[1] - heights[0]) / heights[0]
+def test_leak_step_takes_the_larger_swing_of_an_oscillation_either_way(table_writer, tmp_path):
+    for high, low in ((0.03, 0.05), (0.05, 0.03)):
+        swing = lambda t: np.where(np.sin(2 * np.pi * t / 100e-6) > 0, high, -low)
+        write_steps(table_writer, three_runs(*[(0.65, 0.1465, 0.1465, swing)] * 3))
+        figures = leak.measure(tmp_path)
+        for name in ("shift_mv", "shift_3na_mv", "shift_fall_mv"):
+            assert figures[name] == pytest.approx(50, rel=1e-3)
+
+
+def test_leak_step_counts_a_lost_pulse_and_a_larger_one_alike(table_writer, tmp_path):
+    hold = lambda t: np.zeros_like(t)
+    for before, after in ((0.1465, 0.0001), (0.1318, 0.1465), (0.1465, 0.1318)):
+        write_steps(table_writer, three_runs((0.65, before, after, hold), (0.68, before, before, hold), (0.7, before, before, hold)))
+        expected = 100 * abs(after - before) / before
         assert leak.measure(tmp_path)["gain_change_pct"] == pytest.approx(expected, rel=1e-2)
 
 
-def test_leak_fails_without_a_level(table_writer, tmp_path):
-    t = np.arange(0, 30e-6, 5e-9)
-    table_writer("leak0.dat", {"time": t, "v(xafe.vcsa)": np.full_like(t, 0.65), "v(xafe.vsh)": shaped(t, {5e-6: 0.1})})
+def test_leak_step_fails_without_its_second_run_or_a_full_length(table_writer, tmp_path):
+    hold = lambda t: np.zeros_like(t)
+    write_steps(table_writer, {"step0.dat": (0.65, 0.1465, 0.1465, hold), "step3.dat": (0.68, 0.1465, 0.1465, hold)})
+    with pytest.raises(MeasureError):
+        leak.measure(tmp_path)
+    t = np.arange(0, 1.5e-3, 20e-9)
+    vcsa, vsh = step_run(t, 0.7, 0.1465, 0.1465, hold)
+    table_writer("fall10.dat", {"time": t, "v(xafe.vcsa)": vcsa, "v(xafe.vsh)": vsh})
     with pytest.raises(MeasureError):
         leak.measure(tmp_path)
 
