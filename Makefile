@@ -19,7 +19,7 @@ export PDK ?= sky130A
 
 SIM_FLAGS := --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(SEED),--seed $(SEED)) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all netlist rtl layout symbols test signoff mc acquisition model-check flow crossings datasheet $(BENCHES)
+.PHONY: all netlist rtl layout symbols test signoff mc acquisition model-check flow crossings supply-dip datasheet $(BENCHES)
 
 all: netlist rtl layout
 
@@ -118,6 +118,13 @@ crossings: netlist rtl layout
 	-signoff sim runs/crossings.toml tran trim startup stab --corner $(CROSSINGS) -j $(JOBS) --out build/sim/crossings
 	cp build/stamp/crossings/source.txt build/sim/crossings/
 	python3 -m meas.record build/sim/crossings runs/crossings "make crossings"
+
+# Supply dip with the front-end reset held, recorded under runs/
+supply-dip: netlist rtl layout
+	python3 -m meas.source build/stamp/supply-dip
+	-signoff sim runs/supply_dip.toml supply_dip --corner tt,ss_cold,ff_hot --samples 0 --at leak=0,10n -j $(JOBS) --out build/sim/supply-dip
+	cp build/stamp/supply-dip/source.txt build/sim/supply-dip/
+	python3 -m meas.record build/sim/supply-dip runs/supply-dip "make supply-dip"
 
 # Redraw the datasheet plots and results tables from the last sign-off runs
 datasheet: layout

@@ -16,7 +16,7 @@ The plan was reviewed before design against the requirements alone. Each finding
      - Leakage from 0 to 10 nA with a plain 1:1 Krummenacher pair and tau_f = 5 us moves the CSA output by 250 mV (limit 150). A 1:9 mirror in weak inversion meets the shift but doubles g_f, so the gain falls 5.8% (limit 5).
      - serious
      - The compensating source takes its drive from the hold node through DC gain, and the pair is degenerated so that g_f moves by at most 25%.
-     - ``leak`` at every corner, which prints the CSA level, the gain and tau_f at 0, 3 and 10 nA.
+     - ``leak`` at every corner, which steps the leakage in operation and prints the CSA level, the gain and tau_f at 0, 3 and 10 nA.
    * - 2
      - ENC at ff_hot with 2.0 pF, 8 nV/rtHz and a 110 e- compensator reaches 256 e- (limit 250).
      - serious
@@ -266,7 +266,7 @@ These cases were found by reading the plan and the specification a second time, 
      - The threshold offset, the leakage shift and gain change and the model error were signed figures held only to a maximum, so a large negative error would pass.
      - serious
      - Every such figure is a magnitude.
-     - ``tests/test_benches.py`` (``test_calib_offset_below_the_baseline_counts_by_its_size``, ``test_leak_gain_change_counts_a_fall_and_a_rise_alike``) and ``tests/test_pulse.py`` (``change_pct`` of a fall and a rise).
+     - ``tests/test_benches.py`` (``test_calib_offset_below_the_baseline_counts_by_its_size``, ``test_leak_step_counts_a_lost_pulse_and_a_larger_one_alike``) and ``tests/test_pulse.py`` (``change_pct`` of a fall and a rise).
    * - 40
      - No bench showed the damping of the compensator's slow loop. With a hold constant of 20 us and a DC gain of 10 its damping is 0.38, so after a 30 fC event the CSA output rings and gives a second shaper lobe above a 45 mV threshold, a false second HIT.
      - serious
@@ -277,3 +277,23 @@ These cases were found by reading the plan and the specification a second time, 
      - serious
      - The shaper is rebuilt to the revised plan's lines (Chp of 4 pF, resistive DC feedback, an integrator without attenuators).
      - Not built yet: ``enc`` and ``shaper-rebuild`` stand in ``signoff/pending``. The CSA is already sized to slew into the 4 pF Chp, which ``stab`` loads it with.
+
+Findings from the review of the rebuilt front end
+-------------------------------------------------
+
+The rebuilt front end was run again through cases that its benches did not cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - A 10 nA leakage step in operation rails the CSA, and the hold node, slewing on the pair's 0.43 nA, drives a rail-to-rail cycle.
+     - serious
+     - Clamps from the CSA output onto IN drive the hold node.
+     - ``leak`` steps 0 and 3 to 10 nA and 10 nA to 0.

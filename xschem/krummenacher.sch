@@ -420,6 +420,60 @@ C {lab_pin.sym} 2080 3520 0 0 {name=l263 lab=RST}
 C {lab_pin.sym} 2120 3550 0 1 {name=l264 lab=IN}
 C {lab_pin.sym} 2120 3520 0 1 {name=l265 lab=VSS}
 T {hard reset in a later reset, while H holds the leakage. Minimum size, because it switches next to IN} 2040 3570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3840 0 0 {name=M60 L=4.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3810 0 1 {name=l266 lab=KD}
+C {lab_pin.sym} -20 3840 0 0 {name=l267 lab=FB}
+C {lab_pin.sym} 20 3870 0 1 {name=l268 lab=IN}
+C {lab_pin.sym} 20 3840 0 1 {name=l269 lab=VSS}
+T {clamp onto IN from the CSA output. Off through a 30 fC pulse (0.35 V), it carries a leakage step once the output is 0.55 to 0.75 V above IN, so the CSA never rails and IN stays at virtual ground} -60 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 3840 0 0 {name=M61 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3810 0 1 {name=l270 lab=VDD}
+C {lab_pin.sym} 400 3840 0 0 {name=l271 lab=KD}
+C {lab_pin.sym} 440 3870 0 1 {name=l272 lab=KD}
+C {lab_pin.sym} 440 3840 0 1 {name=l273 lab=VDD}
+T {wide diode, so M60 keeps its drain headroom at 1.7 V} 360 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 3840 0 0 {name=M62 L=1.0 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 3810 0 1 {name=l274 lab=VDD}
+C {lab_pin.sym} 820 3840 0 0 {name=l275 lab=KD}
+C {lab_pin.sym} 860 3870 0 1 {name=l276 lab=KN}
+C {lab_pin.sym} 860 3840 0 1 {name=l277 lab=VDD}
+T {twice the clamp current} 780 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 3840 0 0 {name=M63 L=2.0 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 3810 0 1 {name=l278 lab=KN}
+C {lab_pin.sym} 1240 3840 0 0 {name=l279 lab=KN}
+C {lab_pin.sym} 1280 3870 0 1 {name=l280 lab=VSS}
+C {lab_pin.sym} 1280 3840 0 1 {name=l281 lab=VSS}
+T {diode} 1200 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 3840 0 0 {name=M64 L=2.0 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 3810 0 1 {name=l282 lab=H}
+C {lab_pin.sym} 1660 3840 0 0 {name=l283 lab=KN}
+C {lab_pin.sym} 1700 3870 0 1 {name=l284 lab=VSS}
+C {lab_pin.sym} 1700 3840 0 1 {name=l285 lab=VSS}
+T {pulls H down with twice the clamp current: the hold follows a step within a few hundred us instead of slewing on the tail's 0.4 nA} 1620 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3840 0 0 {name=M65 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 3810 0 1 {name=l286 lab=IN}
+C {lab_pin.sym} 2080 3840 0 0 {name=l287 lab=IN}
+C {lab_pin.sym} 2120 3870 0 1 {name=l288 lab=FB}
+C {lab_pin.sym} 2120 3840 0 1 {name=l289 lab=VSS}
+T {diode from IN to the CSA output for a fall of the leakage. Gate on IN, not VREF: with its gate on VREF it also conducted from the output into IN, and held IN below ground at ss_cold. Minimum width, because its capacitance lies across Cf and slowed the acquisition with Cf open} 2040 3890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4160 0 0 {name=M66 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4130 0 1 {name=l290 lab=KP}
+C {lab_pin.sym} -20 4160 0 0 {name=l291 lab=IN}
+C {lab_pin.sym} 20 4190 0 1 {name=l292 lab=FB}
+C {lab_pin.sym} 20 4160 0 1 {name=l293 lab=VSS}
+T {replica of M65} -60 4210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 4160 0 0 {name=M67 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 4130 0 1 {name=l294 lab=VDD}
+C {lab_pin.sym} 400 4160 0 0 {name=l295 lab=KP}
+C {lab_pin.sym} 440 4190 0 1 {name=l296 lab=KP}
+C {lab_pin.sym} 440 4160 0 1 {name=l297 lab=VDD}
+T {diode} 360 4210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 4160 0 0 {name=M68 L=1.0 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 4130 0 1 {name=l298 lab=VDD}
+C {lab_pin.sym} 820 4160 0 0 {name=l299 lab=KP}
+C {lab_pin.sym} 860 4190 0 1 {name=l300 lab=H}
+C {lab_pin.sym} 860 4160 0 1 {name=l301 lab=VDD}
+T {pulls H up with four times the replica current} 780 4210 0 0 0.2 0.2 {}
 T {Krummenacher leakage compensator} -400 -560 0 0 0.25 0.25 {}
 T {M1 M2 M3: feedback pair} -400 -520 0 0 0.25 0.25 {}
 T {M9 M91 M7 C1-C8 R1 M76 M77: compensating source and hold} -400 -480 0 0 0.25 0.25 {}
@@ -430,3 +484,4 @@ T {C9 M21-M25: preset timer} -400 -320 0 0 0.25 0.25 {}
 T {M26 M27 M80-M88 C10: first release latch and servo-off delay} -400 -280 0 0 0.25 0.25 {}
 T {M30-M33 M38 M39 M42-M44 M48 M58 R2 R3: acquisition servo} -400 -240 0 0 0.25 0.25 {}
 T {M53-M55 M74 M75: reset across Cf} -400 -200 0 0 0.25 0.25 {}
+T {M60-M68: clamps and hold drive for a leakage step} -400 -160 0 0 0.25 0.25 {}

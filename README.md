@@ -124,6 +124,7 @@ Other targets:
 | `make model-check` | checks the Verilog-A model against known answers, then against the transistors |
 | `make mc CORNER=tt` | runs the calibration over 20 mismatch seeds (`SAMPLES`, or one `SEED`) and records it in `runs/` |
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges and records them in `runs/crossings` |
+| `make supply-dip` | runs the front end through a supply dip to 1.0 V at 0 and 10 nA and records it in `runs/supply-dip` |
 | `make datasheet` | redraws the plots, the results tables and the layout picture from the last sign-off runs and the drawn core |
 
 The startup deck simulates 200 us of the front end from the supply ramp and is the longest single run: four runs at tt, one after another on one ngspice thread, took 198 s of CPU in all, timed with `/usr/bin/time` around `signoff sim` at commit b061b18 while other simulations ran on the machine. The calib and channel decks each took 40 s of CPU at tt at commit 290f277. A whole `.ci/run` took 27 minutes on 8 cores, on a clean clone of commit e1d5da2 with an empty HOME, while the 20-seed calibration runs of `make mc` shared the machine.
