@@ -34,6 +34,7 @@ NOISE_LINES = {
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CONFIGS = {
     "argrim": "Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, with the comparator core extracted from its layout",
+    "argrim_crossings": "Whole channel at slow transistors, 1.7 V and 70 C and at fast transistors, 1.9 V and 0 C (`signoff/argrim_crossings.toml`): netlists as for the whole channel",
     "comparator": "Comparator core (`signoff/comparator.toml`): extracted from its layout",
 }
 
