@@ -278,10 +278,10 @@ These cases were found by reading the plan and the specification a second time, 
      - The shaper is rebuilt to the revised plan's lines (Chp of 4 pF, resistive DC feedback, an integrator without attenuators).
      - Not built yet: ``enc`` and ``shaper-rebuild`` stand in ``signoff/pending``. The CSA is already sized to slew into the 4 pF Chp, which ``stab`` loads it with.
 
-Findings from the review of the rebuilt front end
--------------------------------------------------
+Findings from runs of the channel with the rebuilt front end
+-----------------------------------------------------------
 
-The rebuilt front end was run again through cases that its benches did not cover.
+The channel with the rebuilt front end was run again through cases that its benches did not cover.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +297,8 @@ The rebuilt front end was run again through cases that its benches did not cover
      - serious
      - Clamps from the CSA output onto IN drive the hold node.
      - ``leak`` steps 0 and 3 to 10 nA and 10 nA to 0.
+   * - 43
+     - The corners pair slow transistors with cold, so no run saw slow and hot: at ss, 1.7 V and 70 C the shaper peaks at 0.66 to 0.71 us from 1 to 30 fC.
+     - minor
+     - Not made yet: the shaper's rebuild.
+     - ``signoff/argrim_crossings.toml`` (``tran`` at ss_hot and ff_cold).

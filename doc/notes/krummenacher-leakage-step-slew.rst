@@ -31,18 +31,19 @@ Fix
 ---
 
 M60, an nfet from a mirror to IN with its gate on the CSA output, clamps
-the output 0.55 to 0.75 V above IN and carries the whole step into IN,
+the output 0.57 to 0.69 V above IN and carries the whole step into IN,
 so the CSA stays linear and IN stays at virtual ground. Its current,
 mirrored twice over by M61 to M64, pulls H down. While the clamp
 conducts the loop is first order: H moves in proportion to the leakage
 that the compensating source does not yet supply, and the clamp lets go
 as M9 takes over. The CSA output then returns to its baseline on the
-pair alone. A 30 fC pulse moves the output by at most 0.35 V, where M60
-passes less than 0.1 nA at ff_hot.
+pair alone. A 30 fC pulse moves the output by at most 0.35 V (``hits``
+at ff_hot), where M60 passes about 50 pA (a single-device run at ff_hot
+outside CI).
 
 A fall of the leakage has the same fault in the other direction. M65, a
 diode from IN to the CSA output, carries it once the output is about
-0.45 V below IN, and its replica M66 pulls H up through the M67 and M68
+0.5 V below IN, and its replica M66 pulls H up through the M67 and M68
 mirror with four times its current. Two first versions of M65 failed.
 With its gate on VREF it also conducted from the output into IN, and at
 ss_cold the operating point at 10 nA held IN below ground. At 2 um wide,
@@ -59,4 +60,6 @@ The sign-off's startup deck, which leaves the step to ngspice, gives
 70.8 us there, against 70.2 us without the clamps.
 
 Neither clamp carries current at rest. Together they lower the gain at
-tt by about 0.4% through their capacitance across Cf.
+tt by 0.4% through their capacitance across Cf (15.90 mV/fC in the
+sign-off run at bae2140 against 15.97 at e1d5da2). The datasheet's
+Leakage changes table gives the steps after the repair.
