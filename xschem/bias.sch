@@ -85,7 +85,7 @@ C {sky130_fd_pr/res_high_po.sym} 2100 320 0 0 {name=R2 W=0.5 L=522.6 model=res_h
 C {lab_pin.sym} 2100 290 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 2100 350 0 0 {name=l42 lab=PH}
 C {lab_pin.sym} 2080 320 0 0 {name=l43 lab=VDD}
-T {350 kohm, 0.35 V: matches R4 and R5} 2040 370 0 0 0.2 0.2 {}
+T {350 kohm, 0.35 V, as R4 and R5 at their currents} 2040 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M27 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l44 lab=VBH}
 C {lab_pin.sym} -20 640 0 0 {name=l45 lab=VGH}
@@ -118,24 +118,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 640 0 0 {name=C4 model=cap_mim_m3_1 W=27 
 C {lab_pin.sym} 2100 610 0 0 {name=l62 lab=VBHF}
 C {lab_pin.sym} 2100 670 0 0 {name=l63 lab=VDD}
 T {VBH filter unit} 2040 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M4 L=4 W=10 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M4 L=4 W=12 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l64 lab=P4}
 C {lab_pin.sym} -20 960 0 0 {name=l65 lab=VBHF}
 C {lab_pin.sym} 20 990 0 1 {name=l66 lab=IB_HP}
 C {lab_pin.sym} 20 960 0 1 {name=l67 lab=VDD}
-T {1.0 uA out} -60 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 960 0 0 {name=R4 W=0.5 L=522.6 model=res_high_po spiceprefix=X mult=1}
+T {1.2 uA out: the shaper currents are 1.2 times IREF, which centres its peaking time at 0.48 us, so that 1 fC fast and cold and 30 fC slow and hot both stay inside 0.375 to 0.625 us} -60 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 960 0 0 {name=R4 W=0.5 L=435.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 930 0 0 {name=l68 lab=VDD}
 C {lab_pin.sym} 420 990 0 0 {name=l69 lab=P4}
 C {lab_pin.sym} 400 960 0 0 {name=l70 lab=VDD}
-T {350 kohm, 0.35 V: the output noise near 4kT/R4} 360 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 960 0 0 {name=M5 L=4 W=10 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {292 kohm, 0.35 V: the output noise near 4kT/R4} 360 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 960 0 0 {name=M5 L=4 W=12 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 930 0 1 {name=l71 lab=P5}
 C {lab_pin.sym} 820 960 0 0 {name=l72 lab=VBHF}
 C {lab_pin.sym} 860 990 0 1 {name=l73 lab=IB_INT}
 C {lab_pin.sym} 860 960 0 1 {name=l74 lab=VDD}
-T {1.0 uA out} 780 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 960 0 0 {name=R5 W=0.5 L=522.6 model=res_high_po spiceprefix=X mult=1}
+T {1.2 uA out} 780 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 960 0 0 {name=R5 W=0.5 L=435.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 930 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 1260 990 0 0 {name=l76 lab=P5}
 C {lab_pin.sym} 1240 960 0 0 {name=l77 lab=VDD}
