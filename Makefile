@@ -19,7 +19,7 @@ export PDK ?= sky130A
 
 SIM_FLAGS := --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) $(if $(SEED),--seed $(SEED)) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all netlist rtl layout symbols test signoff mc acquisition model-check flow crossings supply-dip datasheet $(BENCHES)
+.PHONY: all netlist rtl layout symbols test signoff mc acquisition model-check flow crossings peaking-crossings supply-dip datasheet $(BENCHES)
 
 all: netlist rtl layout
 
@@ -118,6 +118,14 @@ crossings: netlist rtl layout
 	-signoff sim runs/crossings.toml tran trim startup stab --corner $(CROSSINGS) -j $(JOBS) --out build/sim/crossings
 	cp build/stamp/crossings/source.txt build/sim/crossings/
 	python3 -m meas.record build/sim/crossings runs/crossings "make crossings"
+
+# Peaking time and gain at every crossing of process, supply and temperature, recorded under runs/
+PEAKING_CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' runs/peaking_crossings.toml | paste -sd,)
+peaking-crossings: netlist rtl layout
+	python3 -m meas.source build/stamp/peaking-crossings
+	-signoff sim runs/peaking_crossings.toml tran --corner $(PEAKING_CROSSINGS) --samples 0 -j $(JOBS) --out build/sim/peaking-crossings
+	cp build/stamp/peaking-crossings/source.txt build/sim/peaking-crossings/
+	python3 -m meas.record build/sim/peaking-crossings runs/peaking-crossings "make peaking-crossings"
 
 # Supply dip with the front-end reset held, recorded under runs/
 supply-dip: netlist rtl layout

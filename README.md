@@ -138,6 +138,7 @@ Other targets:
 | `make model-check` | checks the Verilog-A model against known answers, then against the transistors |
 | `make mc CORNER=tt` | runs the calibration over 20 mismatch seeds (`SAMPLES`, or one `SEED`) and records it in `runs/` |
 | `make crossings` | runs the shortest benches at the crossings of the specification's ranges and records them in `runs/crossings` |
+| `make peaking-crossings` | runs `tran` at the twelve crossings of tt, ss and ff with 1.7 and 1.9 V and 0 and 70 C and records it in `runs/peaking-crossings` |
 | `make supply-dip` | runs the front end through a supply dip to 1.0 V at 0 and 10 nA and records it in `runs/supply-dip` |
 | `make datasheet` | redraws the plots, the results tables and the layout picture from the last sign-off runs and the drawn core |
 
