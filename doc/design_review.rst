@@ -300,5 +300,5 @@ The channel with the rebuilt front end was run again through cases that its benc
    * - 43
      - The corners pair slow transistors with cold, so no run saw slow and hot: at ss, 1.7 V and 70 C the shaper peaks at 0.66 to 0.71 us from 1 to 30 fC.
      - minor
-     - Not made yet: the shaper's rebuild.
-     - ``signoff/argrim_crossings.toml`` (``tran`` at ss_hot and ff_cold).
+     - The shaper's currents are 1.2 times IREF, which centres the spread in the window.
+     - ``signoff/argrim_crossings.toml`` (``tran`` at ss_hot and ff_cold), ``peaking_30fc``.

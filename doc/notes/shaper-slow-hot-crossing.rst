@@ -27,12 +27,17 @@ peaks 4 to 7% later than 10 fC, while 1 fC peaks 3 to 5% earlier.
 Fix
 ---
 
-None yet. From 1 fC at ff_cold to 30 fC at ss_hot the peaking time
-spans a ratio of 1.664, against 1.667 for the window of 0.375 to
-0.625 us, so shortening both time constants alike would leave no
-margin at either end. A bias current proportional to T / R only trades
-T for the resistor's corner, which is as wide. The shaper's rebuild
-must take temperature out of one time constant or the compression out
-of the integrator. The rows ``peaking``, ``peaking_1fc`` and
-``peaking_30fc`` of ``signoff/argrim_crossings.toml`` and
-``peaking_30fc`` of ``signoff/argrim.toml`` stand in ``signoff/pending``.
+The nominal sat high in the window, at 0.549 us for 10 fC at tt. The
+shaper's transconductors now take 1.2 times IREF (IB_HP and IB_INT at
+1.2 uA), which puts 10 fC at 0.482 us at tt. From 1 fC at fast
+transistors, 1.9 V and 0 C to 30 fC at slow transistors, 1.7 V and
+70 C the peaking time spans a ratio of 1.65 against 1.667 for the
+window, so a scale of 1.14 left 30 fC at 0.647 us at ss_hot, and 1.2 is
+the scale that fits both ends: 0.378 and 0.622 us, with margins of
+0.9% and 0.4% (``tran`` at the twelve crossings of tt, ss and ff with
+1.7 and 1.9 V and 0 and 70 C, ``runs/peaking-crossings``). A bias
+current proportional to T / R would only trade T for the resistor's
+corner, which is as wide, so the spread itself stays until the shaper's
+rebuild takes temperature out of one time constant or the compression
+out of the integrator. ``signoff/argrim_crossings.toml`` holds the two
+extreme crossings in CI.
