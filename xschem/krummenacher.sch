@@ -425,7 +425,7 @@ C {lab_pin.sym} 20 3810 0 1 {name=l266 lab=KD}
 C {lab_pin.sym} -20 3840 0 0 {name=l267 lab=FB}
 C {lab_pin.sym} 20 3870 0 1 {name=l268 lab=IN}
 C {lab_pin.sym} 20 3840 0 1 {name=l269 lab=VSS}
-T {clamp onto IN from the CSA output. Off through a 30 fC pulse (0.35 V), it carries a leakage step once the output is 0.55 to 0.75 V above IN, so the CSA never rails and IN stays at virtual ground} -60 3890 0 0 0.2 0.2 {}
+T {clamp onto IN from the CSA output, which it holds 0.57 to 0.69 V above IN through a leakage step, so the CSA never rails and IN stays at virtual ground. L 4 keeps it near 50 pA at ff_hot at the 0.35 V of a 30 fC pulse} -60 3890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 3840 0 0 {name=M61 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 3810 0 1 {name=l270 lab=VDD}
 C {lab_pin.sym} 400 3840 0 0 {name=l271 lab=KD}
@@ -443,7 +443,7 @@ C {lab_pin.sym} 1280 3810 0 1 {name=l278 lab=KN}
 C {lab_pin.sym} 1240 3840 0 0 {name=l279 lab=KN}
 C {lab_pin.sym} 1280 3870 0 1 {name=l280 lab=VSS}
 C {lab_pin.sym} 1280 3840 0 1 {name=l281 lab=VSS}
-T {diode} 1200 3890 0 0 0.2 0.2 {}
+T {diode, equal to M64 so that the hold is pulled with exactly twice the clamp current} 1200 3890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 3840 0 0 {name=M64 L=2.0 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 3810 0 1 {name=l282 lab=H}
 C {lab_pin.sym} 1660 3840 0 0 {name=l283 lab=KN}
@@ -461,13 +461,13 @@ C {lab_pin.sym} 20 4130 0 1 {name=l290 lab=KP}
 C {lab_pin.sym} -20 4160 0 0 {name=l291 lab=IN}
 C {lab_pin.sym} 20 4190 0 1 {name=l292 lab=FB}
 C {lab_pin.sym} 20 4160 0 1 {name=l293 lab=VSS}
-T {replica of M65} -60 4210 0 0 0.2 0.2 {}
+T {replica of M65, equal size so that it carries the clamp current} -60 4210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 4160 0 0 {name=M67 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 4130 0 1 {name=l294 lab=VDD}
 C {lab_pin.sym} 400 4160 0 0 {name=l295 lab=KP}
 C {lab_pin.sym} 440 4190 0 1 {name=l296 lab=KP}
 C {lab_pin.sym} 440 4160 0 1 {name=l297 lab=VDD}
-T {diode} 360 4210 0 0 0.2 0.2 {}
+T {diode, as M61} 360 4210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 4160 0 0 {name=M68 L=1.0 W=16.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 4130 0 1 {name=l298 lab=VDD}
 C {lab_pin.sym} 820 4160 0 0 {name=l299 lab=KP}

@@ -55,7 +55,8 @@ The acquisition with no leakage still rings, and where its ringing
 stands at the release depends on small changes. With a 100 ns time step
 at ss_cold and no leakage, the front end settled 36 us after the ramp
 without the clamps, 143 us with M65 and M66 at 2 um, and 73 us as drawn
-(startup deck with that step, run outside CI at tt, ss_cold and ff_hot).
+(startup deck with that step on the schematic, run outside CI at tt,
+ss_cold and ff_hot).
 The sign-off's startup deck, which leaves the step to ngspice, gives
 70.8 us there, against 70.2 us without the clamps.
 

@@ -32,7 +32,8 @@ shaper's transconductors now take 1.2 times IREF (IB_HP and IB_INT at
 1.2 uA), which puts 10 fC at 0.482 us at tt. From 1 fC at fast
 transistors, 1.9 V and 0 C to 30 fC at slow transistors, 1.7 V and
 70 C the peaking time spans a ratio of 1.65 against 1.667 for the
-window, so a scale of 1.14 left 30 fC at 0.647 us at ss_hot, and 1.2 is
+window, so a scale of 1.14 left 30 fC at 0.647 us at ss_hot (``tran``
+on the schematic, ``signoff sim`` outside CI), and 1.2 is
 the scale that fits both ends: 0.378 and 0.622 us, with margins of
 0.9% and 0.4% (``tran`` at the twelve crossings of tt, ss and ff with
 1.7 and 1.9 V and 0 and 70 C, ``runs/peaking-crossings``). A bias
