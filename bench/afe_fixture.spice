@@ -1,8 +1,8 @@
 * Argrim front-end bench fixture
 
 * Supply and references
+* IREF: the datasheet's 1 uA into the pin, from an ideal source
 iref 0 iref 1u
-rref iref 0 10meg
 vbls vbls 0 0.8
 rbl vbls vbl 10k
 vths vths 0 {0.8 + vth_above}

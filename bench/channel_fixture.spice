@@ -4,8 +4,8 @@
 
 * Supply ramp and references
 vdd vdd 0 pwl(0 0 10u {vdd})
+* IREF: the datasheet's 1 uA into the pin, from an ideal source
 iref 0 iref 1u
-rref iref 0 10meg
 vbls vbls 0 0.8
 rbl vbls vbl 10k
 

@@ -4,8 +4,8 @@ Argrim loop gains of the CSA, the shaper and the peak detector
 
 * Supply and references
 vdd vdd 0 {vdd}
+* IREF: the datasheet's 1 uA into the pin, from an ideal source
 iref 0 iref 1u
-rref iref 0 10meg
 vbls vbls 0 0.8
 rbl vbls vbl 10k
 rrst rst 0 50

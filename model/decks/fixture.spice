@@ -1,8 +1,8 @@
 * Model bench fixture: supply and references
 
 vdd vdd 0 {vdd}
+* IREF: the datasheet's 1 uA into the pin, from an ideal source
 iref 0 iref 1u
-rref iref 0 10meg
 vbls vbls 0 0.8
 rbl vbls vbl 10k
 vths vths 0 0.845
