@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {IREF diode, wide so that the 10 Mohm shunt takes less} -60 50 0 0 0.2 0.2 {}
+T {IREF diode, W/L 10 in weak inversion: the pin sits at 0.46 to 0.55 V with 1 uA} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M2 L=4 W=42 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=VBP}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=IREF}
@@ -118,24 +118,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 640 0 0 {name=C4 model=cap_mim_m3_1 W=27 
 C {lab_pin.sym} 2100 610 0 0 {name=l62 lab=VBHF}
 C {lab_pin.sym} 2100 670 0 0 {name=l63 lab=VDD}
 T {VBH filter unit} 2040 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M4 L=4 W=12 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M4 L=4 W=11.35 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l64 lab=P4}
 C {lab_pin.sym} -20 960 0 0 {name=l65 lab=VBHF}
 C {lab_pin.sym} 20 990 0 1 {name=l66 lab=IB_HP}
 C {lab_pin.sym} 20 960 0 1 {name=l67 lab=VDD}
-T {1.2 uA out: the shaper currents are 1.2 times IREF, which centres its peaking time at 0.48 us, so that 1 fC fast and cold and 30 fC slow and hot both stay inside 0.375 to 0.625 us} -60 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 960 0 0 {name=R4 W=0.5 L=435.5 model=res_high_po spiceprefix=X mult=1}
+T {1.13 uA out: the shaper currents are 1.13 times IREF, which centres its peaking time at 0.48 us, so that 1 fC fast and cold and 30 fC slow and hot both stay inside 0.375 to 0.625 us} -60 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 960 0 0 {name=R4 W=0.5 L=461.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 930 0 0 {name=l68 lab=VDD}
 C {lab_pin.sym} 420 990 0 0 {name=l69 lab=P4}
 C {lab_pin.sym} 400 960 0 0 {name=l70 lab=VDD}
-T {292 kohm, 0.35 V: the output noise near 4kT/R4} 360 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 960 0 0 {name=M5 L=4 W=12 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {309 kohm, 0.35 V: the output noise near 4kT/R4} 360 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 960 0 0 {name=M5 L=4 W=11.35 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 930 0 1 {name=l71 lab=P5}
 C {lab_pin.sym} 820 960 0 0 {name=l72 lab=VBHF}
 C {lab_pin.sym} 860 990 0 1 {name=l73 lab=IB_INT}
 C {lab_pin.sym} 860 960 0 1 {name=l74 lab=VDD}
-T {1.2 uA out} 780 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 960 0 0 {name=R5 W=0.5 L=435.5 model=res_high_po spiceprefix=X mult=1}
+T {1.13 uA out} 780 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 960 0 0 {name=R5 W=0.5 L=461.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 930 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 1260 990 0 0 {name=l76 lab=P5}
 C {lab_pin.sym} 1240 960 0 0 {name=l77 lab=VDD}
