@@ -4,8 +4,8 @@ Argrim comparator threshold crossings
 
 * Supply, bias current and baseline
 vdd vdd 0 {vdd}
+* IB: the 1 uA that the bias block delivers with 1 uA into IREF, from an ideal source
 iib 0 ib 1u
-rib ib 0 10meg
 vbls bls 0 0.8
 rbl bls vbl 10k
 

@@ -5,8 +5,8 @@ Argrim comparator trim range
 * Supply, bias current and references
 * VTH and VBL are equal here, so that the cal select adds only the half unit.
 vdd vdd 0 {vdd}
+* IB: the 1 uA that the bias block delivers with 1 uA into IREF, from an ideal source
 iib 0 ib 1u
-rib ib 0 10meg
 vrefs refs 0 0.8
 rth refs vth 10k
 rbl refs vbl 10k
