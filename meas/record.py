@@ -39,7 +39,10 @@ def record(source, target, command, root=ROOT):
     for name in ("table.md", "values.csv"):
         shutil.copy(spec / name, target / name)
     figures = []
-    for log in sorted(spec.glob("*/*/post.log")) + sorted(spec.glob("*/*/command.log")):
+    # A bench without a post step prints its figures into ngspice's own log
+    logs = sorted(spec.glob("*/*/post.log")) + sorted(spec.glob("*/*/command.log"))
+    logs += [log for log in sorted(spec.glob("*/*/run.log")) if not (log.parent / "post.log").is_file()]
+    for log in logs:
         for line in log.read_text(errors="replace").splitlines():
             if (match := re.fullmatch(r"(\w+) = (\S+)", line.strip())):
                 figures.append((log.parent.parent.name, log.parent.name, match[1], match[2]))

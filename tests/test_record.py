@@ -54,6 +54,18 @@ def test_record_copies_the_tables_and_names_the_netlists(tmp_path, project):
     assert (tmp_path / "runs" / "mc" / "values.csv").read_text().startswith("row,where")
 
 
+def test_record_collects_figures_from_ngspice_where_no_post_step_ran(tmp_path, project):
+    spec = finished_run(tmp_path / "run", project)
+    (spec / "calib" / "tt_sample_1" / "post.log").write_text("offset_cal_fc = 0.19\n")
+    (spec / "calib" / "tt_sample_1" / "run.log").write_text("offset_cal_fc = 0.5\n")
+    (spec / "supply_dip" / "tt_leak_10n").mkdir(parents=True)
+    (spec / "supply_dip" / "tt_leak_10n" / "run.log").write_text(
+        "No. of Data Rows : 20270\nvcsa_end            =  6.525829e-01 from=  1.7e-03 to=  1.79e-03\nshift_end_mv = 10.2452\n")
+    record(tmp_path / "run", tmp_path / "runs" / "dip", "make supply-dip", project)
+    rows = (tmp_path / "runs" / "dip" / "figures.csv").read_text().splitlines()
+    assert rows[1:] == ["calib,tt_sample_1,offset_cal_fc,0.19", "supply_dip,tt_leak_10n,shift_end_mv,10.2452"]
+
+
 def test_record_refuses_an_unfinished_run(tmp_path, project):
     (tmp_path / "run" / "spec").mkdir(parents=True)
     with pytest.raises(MeasureError, match="did not finish"):
