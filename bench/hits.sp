@@ -25,6 +25,9 @@ ileak in 0 {leak}
 * Detector pulse of 30 fC at 10 us
 isig in 0 pwl(0 0 10u 0 10.001u 3u 10.01u 3u 10.011u 0)
 
+* The operating point the channel holds after power-up, as in tran.sp; .nodeset releases once op converges
+.nodeset v(xafe.vcsa)=0.65 v(xafe.xkrum.h)=0.65
+
 .control
 set num_threads=1
 set wr_vecnames

@@ -12,6 +12,9 @@ ileak in 0 pwl(0 {leak_from} 100u {leak_from} 101u {leak_to})
 * 10 fC before the step and near the end
 isig in 0 pwl(0 0 20u 0 20.001u 1u 20.01u 1u 20.011u 0 1900u 0 1900.001u 1u 1900.01u 1u 1900.011u 0)
 
+* The operating point the channel holds after power-up, as in tran.sp; .nodeset releases once op converges
+.nodeset v(xafe.vcsa)=0.65 v(xafe.xkrum.h)=0.65
+
 .control
 set num_threads=1
 set wr_vecnames

@@ -18,6 +18,9 @@ fleak in 0 vdsense 1
 * Charge pulse of 1 fC for the gain
 isig in 0 dc 0 ac 1 pwl(0 0 5u 0 5.001u 0.1u 5.01u 0.1u 5.011u 0)
 
+* The operating point the channel holds after power-up, as in tran.sp; .nodeset releases once op converges
+.nodeset v(xafe.vcsa)=0.65 v(xafe.xkrum.h)=0.65
+
 .control
 set num_threads=1
 set wr_vecnames

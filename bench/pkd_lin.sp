@@ -37,6 +37,9 @@ isig in 0 pwl(0 0 5u 0 5.001u 0.1u 5.01u 0.1u 5.011u 0
 + 85u 0 85.001u 2u 85.01u 2u 85.011u 0
 + 105u 0 105.001u 3u 105.01u 3u 105.011u 0)
 
+* The operating point the channel holds after power-up, as in tran.sp; .nodeset releases once op converges
+.nodeset v(xafe.vcsa)=0.65 v(xafe.xkrum.h)=0.65
+
 .control
 set num_threads=1
 set wr_vecnames

@@ -41,7 +41,8 @@ cw_vsh vsh 0 35f
 xpkd vdd 0 vsh pkd_out pkd_rst ib_pkd pkd_drive pkd_load peak_detector
 vprobe_pkd pkd_load pkd_drive dc 0 ac 0
 iprobe_pkd 0 pkd_load dc 0 ac 0
-isink pkd_drive 0 50n
+.param sink=50n
+isink pkd_drive 0 {sink}
 cpkd pkd_out 0 2p
 
 * Comparator as the load on vsh
@@ -55,6 +56,11 @@ rt3 t3 0 50
 rt4 t4 vdd 50
 xload cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__inv_1
 ccmp cmp_b 0 20f
+
+* The operating point the channel holds after power-up, with the CSA output and the compensator's hold
+* node H near their levels. Without the guess ngspice's op can stop at ss_cold with a 5 nA sink on a
+* point where the CSA output sits near 0.15 V; .nodeset releases once op converges.
+.nodeset v(csa_load)=0.65 v(xkrum.h)=0.65
 
 .control
 set num_threads=1
@@ -74,8 +80,22 @@ wrdata stab_shaper_i i(vprobe_shaper)
 alter @iprobe_csa[acmag] = 0
 alter @iprobe_shaper[acmag] = 0
 
-* Tracking loop at each sink current
-alter @isink[dc] = 5n
+* Input impedance with the loops closed, for the input capacitance
+alter @icin[acmag] = 1
+ac dec 20 10 1g
+wrdata stab_cin v(in)
+
+* CSA output against a current at IN, for the compensator's slow loop
+ac dec 20 0.1 1meg
+wrdata stab_slow v(csa_load)
+
+* Tracking loop at each sink current. Each sink starts from its own operating point under the
+* .nodeset (alterparam and reset), so no sink's op starts from another's solution; reset restores
+* the probes' AC sources, so the CSA and shaper probes are silenced again.
+alterparam sink = 5n
+reset
+alter @vprobe_csa[acmag] = 0
+alter @vprobe_shaper[acmag] = 0
 alter @vprobe_pkd[acmag] = 1
 alter @iprobe_pkd[acmag] = 0
 ac dec 20 10 1g
@@ -85,7 +105,10 @@ alter @iprobe_pkd[acmag] = 1
 ac dec 20 10 1g
 wrdata stab_pkd_5na_i i(vprobe_pkd)
 
-alter @isink[dc] = 50n
+alterparam sink = 50n
+reset
+alter @vprobe_csa[acmag] = 0
+alter @vprobe_shaper[acmag] = 0
 alter @vprobe_pkd[acmag] = 1
 alter @iprobe_pkd[acmag] = 0
 ac dec 20 10 1g
@@ -95,7 +118,10 @@ alter @iprobe_pkd[acmag] = 1
 ac dec 20 10 1g
 wrdata stab_pkd_50na_i i(vprobe_pkd)
 
-alter @isink[dc] = 500n
+alterparam sink = 500n
+reset
+alter @vprobe_csa[acmag] = 0
+alter @vprobe_shaper[acmag] = 0
 alter @vprobe_pkd[acmag] = 1
 alter @iprobe_pkd[acmag] = 0
 ac dec 20 10 1g
@@ -104,16 +130,5 @@ alter @vprobe_pkd[acmag] = 0
 alter @iprobe_pkd[acmag] = 1
 ac dec 20 10 1g
 wrdata stab_pkd_500na_i i(vprobe_pkd)
-alter @iprobe_pkd[acmag] = 0
-alter @isink[dc] = 50n
-
-* Input impedance with the loops closed, for the input capacitance
-alter @icin[acmag] = 1
-ac dec 20 10 1g
-wrdata stab_cin v(in)
-
-* CSA output against a current at IN, for the compensator's slow loop
-ac dec 20 0.1 1meg
-wrdata stab_slow v(csa_load)
 .endc
 .end
