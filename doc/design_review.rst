@@ -300,5 +300,10 @@ The channel with the rebuilt front end was run again through cases that its benc
    * - 43
      - The corners pair slow transistors with cold, so no run saw slow and hot: at ss, 1.7 V and 70 C the shaper peaks at 0.66 to 0.71 us from 1 to 30 fC.
      - minor
-     - The shaper's currents are 1.2 times IREF, which centres the spread in the window.
+     - The shaper's currents are scaled from IREF so that the spread is centred in the window.
      - ``signoff/argrim_crossings.toml`` (``tran`` at ss_hot and ff_cold), ``peaking_30fc``.
+   * - 44
+     - Fixtures shunted IREF with 10 Mohm (0.95 uA into the pin); with 1 uA, 1 fC peaks at 0.3615 us at ff, 1.9 V, 0 C.
+     - minor
+     - 1 uA into IREF; shaper currents at 1.133 IREF.
+     - ``peaking_1fc`` at ff_cold, ``make peaking-crossings``.

@@ -32,7 +32,7 @@ The leaves are xschem schematics in `xschem/`. `netlist/argrim_afe.spice` joins 
 The rows below are the specification's limits as `signoff run` judged them. A row whose status is not met stands in `signoff/pending` with its reason. The datasheet in `doc/datasheet.md` has the pins, the power-up sequence and the plots. The offsets after calibration come from transient runs, in which the devices are silent; with the present shaper noise a chip's calibrated offset is set by that noise, as the datasheet's Limitations explain.
 
 <!-- results begin -->
-These tables were written by `doc/results.py` from the `signoff run` of each configuration at commit b0d6ee1.
+These tables were written by `doc/results.py` from the `signoff run` of each configuration at commit ff1ea15.
 
 Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, with the comparator core extracted from its layout.
 
@@ -40,58 +40,58 @@ Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, wi
 |---|---|---|---|---|---|---|---|
 | Whole channel from power-up: calibrates, hits above threshold only, holds and resets the peak (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole channel from power-up: calibrates, hits above threshold only, holds and resets the peak (every corner) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Equivalent noise charge, 1 pF detector, 3 nA leakage, from .noise on the transistors | at most 250 | 2600 | e- | ff_hot | 2395.2 | 2600 | missed on the schematic |
-| Charge gain at the shaper output, 15 mV/fC +-20% | at least 12, at most 18 | 17.067 | mV/fC | ff_hot | 14.41 | 17.067 | met on the schematic |
-| Peaking time at the shaper output, 0.5 us +-25% | at least 0.375, at most 0.625 | 0.45081 | us | ff_hot | 0.45081 | 0.54132 | met on the schematic |
-| CSA output DC shift as leakage steps from 0 to 10 nA | at most 150 | 2.9241 | mV | ff_hot | 0.82903 | 2.9241 | met on the schematic |
-| Charge gain change as leakage steps from 0 to 10 nA | at most 5 | 0.28048 | % | ff_hot | 0.19411 | 0.28048 | met on the schematic |
-| Input-referred threshold offset after calibration, worst seed, extracted comparator core | at most 0.3 | 0.15803 | fC | ff_hot sample 10 | 0.0064266 | 0.15803 | met on the schematic |
-| Input-referred threshold offset before trim (reported) | no limit | 0.22056 | fC | tt sample 1 | 0.025455 | 1.4517 | measured on the schematic (stretch) |
+| Equivalent noise charge, 1 pF detector, 3 nA leakage, from .noise on the transistors | at most 250 | 2598.5 | e- | ff_hot | 2394.1 | 2598.5 | missed on the schematic |
+| Charge gain at the shaper output, 15 mV/fC +-20% | at least 12, at most 18 | 17.064 | mV/fC | ff_hot | 14.415 | 17.064 | met on the schematic |
+| Peaking time at the shaper output, 0.5 us +-25% | at least 0.375, at most 0.625 | 0.45139 | us | ff_hot | 0.45139 | 0.53963 | met on the schematic |
+| CSA output DC shift as leakage steps from 0 to 10 nA | at most 150 | 3.0769 | mV | ff_hot | 1.2531 | 3.0769 | met on the schematic |
+| Charge gain change as leakage steps from 0 to 10 nA | at most 5 | 0.58167 | % | ss_cold | 0.29348 | 0.58167 | met on the schematic |
+| Input-referred threshold offset after calibration, worst seed, extracted comparator core | at most 0.3 | 0.17485 | fC | ff_hot sample 4 | 0.0063765 | 0.17485 | met on the schematic |
+| Input-referred threshold offset before trim (reported) | no limit | 0.2266 | fC | tt sample 1 | 0.021386 | 1.4557 | measured on the schematic (stretch) |
 | Calibration finished after reset release | at most 100 | 81.506 | us | ss_cold sample 3 | 81.506 | 81.506 | met on the schematic |
-| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV) | at least 50 | 62.347 | mV | tt | 62.347 | 62.967 | met on the schematic |
-| Supply power, idle after calibration | at most 160 | 154.54 | uW | tt | 154.54 | 154.54 | met on the schematic |
-| Peak-detector output, largest deviation from the straight line over 1 to 30 fC, in % of the 30 fC output | at most 1 | 1.4895 | % | tt | 1.4895 | 1.4895 | missed on the schematic (stretch) |
-| Equivalent noise charge under the binding conditions, stretch | at most 220 | 2600 | e- | ff_hot | 2395.2 | 2600 | missed on the schematic (stretch) |
-| Phase margin of the charge amplifier loop with the 1 pF detector | at least 45 | 88.554 | deg | ss_cold | 88.554 | 97.37 | met on the schematic |
-| Phase margin of the shaper's high-pass amplifier loop | at least 45 | 72.517 | deg | ff_hot | 72.517 | 74.584 | met on the schematic |
-| Phase margin of the peak detector's tracking loop | at least 45 | 50.996 | deg | ff_hot | 50.996 | 55.436 | met on the schematic |
-| From the supply ramp to bias currents within 5% and CSA output and shaper baseline within 5 mV of their final values | at most 50 | 42.961 | us | ff_hot | 42.008 | 42.961 | met on the schematic |
-| Verilog-A model against the transistors, shaper peak amplitude at 10 fC | at most 5 | 2.6869 | % | ss_cold | 0.69422 | 2.6869 | met on the schematic |
+| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV) | at least 50 | 64.446 | mV | tt | 64.446 | 64.908 | met on the schematic |
+| Supply power, idle after calibration | at most 160 | 158.51 | uW | tt | 158.51 | 158.51 | met on the schematic |
+| Peak-detector output, largest deviation from the straight line over 1 to 30 fC, in % of the 30 fC output | at most 1 | 1.4719 | % | tt | 1.4719 | 1.4719 | missed on the schematic (stretch) |
+| Equivalent noise charge under the binding conditions, stretch | at most 220 | 2598.5 | e- | ff_hot | 2394.1 | 2598.5 | missed on the schematic (stretch) |
+| Phase margin of the charge amplifier loop with the 1 pF detector | at least 45 | 87.542 | deg | ss_cold | 87.542 | 97.268 | met on the schematic |
+| Phase margin of the shaper's high-pass amplifier loop | at least 45 | 72.661 | deg | ff_hot | 72.661 | 74.809 | met on the schematic |
+| Phase margin of the peak detector's tracking loop | at least 45 | 50.803 | deg | ff_hot | 50.803 | 55.192 | met on the schematic |
+| From the supply ramp to bias currents within 5% and CSA output and shaper baseline within 5 mV of their final values | at most 50 | 42.951 | us | ff_hot | 42.008 | 42.951 | met on the schematic |
+| Verilog-A model against the transistors, shaper peak amplitude at 10 fC | at most 5 | 2.3853 | % | ss_cold | 0.93761 | 2.3853 | met on the schematic |
 | Self-checking bench of the calibration logic around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 4.38 | ns | tt | 4.38 | 4.38 | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.161 | ns | tt | 0.161 | 0.161 | met |
-| Shaper baseline drift between the MSB decision and the threshold ramps, a fifth of the offset limit | at most 0.06 | 0.039358 | fC | ff_hot sample 3 | 0.0016359 | 0.039358 | met on the schematic |
-| Noise of the front end without the shaper (detector leakage, compensator, CSA, bias), the sum of the plan's lines | at most 232 | 240.64 | e- | ff_hot | 229.27 | 240.64 | missed on the schematic |
-| Peaking time at the shaper output, 30 fC | at least 0.375, at most 0.625 | 0.57677 | us | ss_cold | 0.46009 | 0.57677 | met on the schematic |
-| Damping of the compensator's slow loop, least damped pole pair of the CSA output's response to a current at IN | at least 0.7 | 1.0806 |  | ff_hot leak=10n | 1.0806 | 4.0784 | met on the schematic |
-| Front end settled after the supply ramp, at 0, 3 and 10 nA of detector leakage | at most 50 | 70.906 | us | ss_cold leak=0 | 42.008 | 70.906 | missed on the schematic |
-| Front end settled after the supply ramp, worst mismatch sample | at most 50 | 141.75 | us | ff_hot sample 12 | 42.008 | 141.75 | missed on the schematic |
-| Threshold offset after calibration at 0, 3 and 10 nA of detector leakage | at most 0.3 | 0.10684 | fC | ss_cold leak=0 | 0.0013936 | 0.10684 | met on the schematic |
+| Shaper baseline drift between the MSB decision and the threshold ramps, a fifth of the offset limit | at most 0.06 | 0.039376 | fC | ff_hot sample 3 | 0.0012635 | 0.039376 | met on the schematic |
+| Noise of the front end without the shaper (detector leakage, compensator, CSA, bias), the sum of the plan's lines | at most 232 | 241.2 | e- | ff_hot | 229.8 | 241.2 | missed on the schematic |
+| Peaking time at the shaper output, 30 fC | at least 0.375, at most 0.625 | 0.57573 | us | ss_cold | 0.46103 | 0.57573 | met on the schematic |
+| Damping of the compensator's slow loop, least damped pole pair of the CSA output's response to a current at IN | at least 0.7 | 1.1068 |  | ff_hot leak=10n | 1.1068 | 4.0902 | met on the schematic |
+| Front end settled after the supply ramp, at 0, 3 and 10 nA of detector leakage | at most 50 | 72.046 | us | ss_cold leak=0 | 42.008 | 72.046 | missed on the schematic |
+| Front end settled after the supply ramp, worst mismatch sample | at most 50 | 141.47 | us | ff_hot sample 12 | 42.008 | 141.47 | missed on the schematic |
+| Threshold offset after calibration at 0, 3 and 10 nA of detector leakage | at most 0.3 | 0.12472 | fC | ss_cold leak=0 | 0.0094211 | 0.12472 | met on the schematic |
 | Calibration finished after reset release, at 0, 3 and 10 nA of detector leakage | at most 100 | 81.506 | us | ss_cold leak=0 | 81.506 | 81.506 | met on the schematic |
-| Shaper baseline drift between the MSB decision and the threshold ramps, at 0, 3 and 10 nA of detector leakage | at most 0.06 | 0.021597 | fC | ff_hot leak=0 | 0.0014421 | 0.021597 | met on the schematic |
+| Shaper baseline drift between the MSB decision and the threshold ramps, at 0, 3 and 10 nA of detector leakage | at most 0.06 | 0.020931 | fC | ff_hot leak=0 | 0.0004802 | 0.020931 | met on the schematic |
 | A 0.2 us RSTN pulse after calibration clears CAL_DONE, recalibrates within 100 us to within 1 LSB, and leaves the CSA output within 5 mV | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Comparator hits within 390 us of a 30 fC event at VTH = VBL + 45 mV, code 16, while the CSA returns | at least 1, at most 1 | 1 |  | tt leak=0 | 1 | 1 | met on the schematic |
-| CSA output DC shift as leakage steps from 3 to 10 nA in operation, largest over 1.4 to 1.8 ms after the step | at most 150 | 7.7359 | mV | ff_hot | 5.5076 | 7.7359 | met on the schematic |
-| Charge gain change as leakage steps from 3 to 10 nA in operation, 10 fC before the step and 1.8 ms after it | at most 5 | 0.17312 | % | tt | 0.096984 | 0.17312 | met on the schematic |
-| CSA output DC shift as leakage falls from 10 nA to 0 in operation, largest over 1.4 to 1.8 ms after the fall | at most 150 | 3.6808 | mV | ff_hot | 1.9354 | 3.6808 | met on the schematic |
-| Charge gain change as leakage falls from 10 nA to 0 in operation, 10 fC before the fall and 1.8 ms after it | at most 5 | 1.2152 | % | ss_cold | 0.60178 | 1.2152 | met on the schematic |
+| CSA output DC shift as leakage steps from 3 to 10 nA in operation, largest over 1.4 to 1.8 ms after the step | at most 150 | 7.6321 | mV | ff_hot | 5.6866 | 7.6321 | met on the schematic |
+| Charge gain change as leakage steps from 3 to 10 nA in operation, 10 fC before the step and 1.8 ms after it | at most 5 | 0.48934 | % | ss_cold | 0.16284 | 0.48934 | met on the schematic |
+| CSA output DC shift as leakage falls from 10 nA to 0 in operation, largest over 1.4 to 1.8 ms after the fall | at most 150 | 3.8043 | mV | ff_hot | 2.3351 | 3.8043 | met on the schematic |
+| Charge gain change as leakage falls from 10 nA to 0 in operation, 10 fC before the fall and 1.8 ms after it | at most 5 | 1.0702 | % | ss_cold | 0.55172 | 1.0702 | met on the schematic |
 
 Whole channel at slow transistors, 1.7 V and 70 C and at fast transistors, 1.9 V and 0 C (`signoff/argrim_crossings.toml`): netlists as for the whole channel.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Charge gain at the shaper output, 10 fC | at least 12, at most 18 | 17.861 | mV/fC | ff_cold | 13.857 | 17.861 | met on the schematic |
-| Peaking time at the shaper output, 10 fC | at least 0.375, at most 0.625 | 0.39707 | us | ff_cold | 0.39707 | 0.59794 | met on the schematic |
-| Peaking time at the shaper output, 1 fC | at least 0.375, at most 0.625 | 0.37836 | us | ff_cold | 0.37836 | 0.57956 | met on the schematic |
-| Peaking time at the shaper output, 30 fC | at least 0.375, at most 0.625 | 0.62234 | us | ss_hot | 0.41401 | 0.62234 | met on the schematic |
+| Charge gain at the shaper output, 10 fC | at least 12, at most 18 | 17.904 | mV/fC | ff_cold | 13.838 | 17.904 | met on the schematic |
+| Peaking time at the shaper output, 10 fC | at least 0.375, at most 0.625 | 0.39517 | us | ff_cold | 0.39517 | 0.59867 | met on the schematic |
+| Peaking time at the shaper output, 1 fC | at least 0.375, at most 0.625 | 0.37603 | us | ff_cold | 0.37603 | 0.57991 | met on the schematic |
+| Peaking time at the shaper output, 30 fC | at least 0.375, at most 0.625 | 0.62346 | us | ss_hot | 0.4124 | 0.62346 | met on the schematic |
 
 Comparator core (`signoff/comparator.toml`): extracted from its layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV), on the extracted core | at least 50 | 62.343 | mV | tt | 62.343 | 62.963 | met |
+| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV), on the extracted core | at least 50 | 64.444 | mV | tt | 64.444 | 64.906 | met |
 | Extra comparator output edges over slow and fast input crossings, VTH from VBL + 20 mV to 1.25 V through 10 kohm, on the extracted core | at most 0 | 0 |  | tt | 0 | 0 | met |
 <!-- results end -->
 
@@ -100,19 +100,19 @@ Comparator core (`signoff/comparator.toml`): extracted from its layout.
 The noise bench prints each block's share of the ENC, grouped by instance, so that the plan's noise table can be checked line by line. The front end without the shaper is also a row of the project's own configuration (`front_end_noise`, at most 232 e-).
 
 <!-- noise begin -->
-Written by `doc/results.py` from the noise bench of the `signoff run` at commit b0d6ee1 (schematic netlists, comparator core extracted), in e- rms at the input, each beside its line of the plan.
+Written by `doc/results.py` from the noise bench of the `signoff run` at commit ff1ea15 (schematic netlists, comparator core extracted), in e- rms at the input, each beside its line of the plan.
 
 | Block | tt | line | ss_cold | line | ff_hot | line |
 |---|---|---|---|---|---|---|
 | detector leakage, 3 nA shot | 129 | 134 | 136 | 142 | 127 | 126 |
-| krummenacher | 138 | 141 | 138 | 149 | 140 | 132 |
-| csa | 129 | 118 | 119 | 104 | 145 | 138 |
-| bias and references | 30 | 25 | 28 | 21 | 35 | 30 |
-| front end without the shaper | 231 | 229 | 229 | 232 | 241 | 231 |
-| shaper_hp | 2188 | 45 | 2187 | 43 | 2346 | 48 |
-| shaper_int | 974 | 54 | 940 | 52 | 1086 | 55 |
-| comparator and peak detector | 20 | 20 | 19 | 20 | 23 | 21 |
-| total (ENC) | 2410 | 240 | 2395 | 242 | 2600 | 243 |
+| krummenacher | 139 | 141 | 140 | 149 | 142 | 132 |
+| csa | 129 | 118 | 119 | 104 | 144 | 138 |
+| bias and references | 29 | 25 | 27 | 21 | 34 | 30 |
+| front end without the shaper | 231 | 229 | 230 | 232 | 241 | 231 |
+| shaper_hp | 2184 | 45 | 2186 | 43 | 2344 | 48 |
+| shaper_int | 972 | 54 | 940 | 52 | 1085 | 55 |
+| comparator and peak detector | 20 | 20 | 18 | 20 | 23 | 21 |
+| total (ENC) | 2406 | 240 | 2394 | 242 | 2598 | 243 |
 <!-- noise end -->
 
 ## Use
@@ -142,7 +142,7 @@ Other targets:
 | `make supply-dip` | runs the front end through a supply dip to 1.0 V at 0 and 10 nA and records it in `runs/supply-dip` |
 | `make datasheet` | redraws the plots, the results tables and the layout picture from the last sign-off runs and the drawn core |
 
-The leak deck simulates three 2 ms runs of the front end and is the longest single deck: 287 s from start to end at tt within a CI run at bae2140, on one ngspice thread while the other benches ran. The startup deck simulates 200 us from the supply ramp: four runs at tt, one after another on one ngspice thread, took 198 s of CPU in all, timed with `/usr/bin/time` around `signoff sim` at commit b061b18 while other simulations ran on the machine. The calib and channel decks each took 40 s of CPU at tt at commit 290f277. A whole `.ci/run` took 48 minutes on 8 cores, on a clean clone of commit b0d6ee1 with an empty HOME, while a 12-corner `tran` run on two threads shared the machine for part of it. The 60 start-up runs of the mismatch row take the largest share.
+The leak deck simulates three 2 ms runs of the front end and is the longest single deck: 287 s from start to end at tt within a CI run at bae2140, on one ngspice thread while the other benches ran. The startup deck simulates 200 us from the supply ramp: four runs at tt, one after another on one ngspice thread, took 198 s of CPU in all, timed with `/usr/bin/time` around `signoff sim` at commit b061b18 while other simulations ran on the machine. The calib and channel decks each took 40 s of CPU at tt at commit 290f277. A whole `.ci/run` took 30 minutes on 8 cores, on a clean clone of commit ff1ea15 with an empty HOME, while `make crossings` ran on three more threads. The 60 start-up runs of the mismatch row take the largest share.
 
 The symbols in `xschem/*.sym` were made from the schematics by `make symbols` (xschem's make_symbol). The results tables in this file and in `doc/datasheet.md` are written by `doc/results.py`, the plots by `doc/plots.py`, and the layout picture by `doc/layout_plot.py` (run with `$PYTHON_EXE`, which has the klayout module).
 

@@ -47,18 +47,18 @@ Hold RSTN low while the supply ramps, and keep it low until the supply and IREF 
 
 With a 1 MHz clock CAL_DONE rises 81.5 us after the release (specification limit 100 us). CLK must run while RSTN is high, because the reset is released by counting its edges. The trim code cancels the offset at the supply and temperature of its calibration, and the logic does not track either. Pulse RSTN to calibrate again after the supply or the temperature has moved since the last calibration.
 
-RSTN has no minimum low time. A pulse of any length, down to a few nanoseconds between two CLK edges, sets the internal reset at once, clears CAL_DONE and the trim code, and restarts the sequence above from its rising edge, so the channel is calibrated again 81.5 us after the pulse ends. The compensator keeps the leakage that it holds through such a reset. With a 0.2 us pulse after calibration, CAL_DONE falls within 4 ns, the reset lasts 31.5 us, the second calibration ends 81.5 us after the pulse on the same trim code, and the CSA output returns within 0.5 mV of its level before the pulse at every corner (`rstn_pulse` in the sign-off run at b0d6ee1, schematic).
+RSTN has no minimum low time. A pulse of any length, down to a few nanoseconds between two CLK edges, sets the internal reset at once, clears CAL_DONE and the trim code, and restarts the sequence above from its rising edge, so the channel is calibrated again 81.5 us after the pulse ends. The compensator keeps the leakage that it holds through such a reset. With a 0.2 us pulse after calibration, CAL_DONE falls within 4 ns, the reset lasts 31.5 us, the second calibration ends 81.5 us after the pulse on the same trim code, and the CSA output returns within 0.52 mV of its level before the pulse at every corner (`rstn_pulse` in the sign-off run at ff1ea15, schematic).
 
-The compensator acquires the leakage only in the reset that follows power-up. A preset of about 16 us sets its hold node to the zero-leakage level, and a servo then settles the compensating current with the CSA's feedback open until the front end's reset first ends. Later resets reset the CSA alone. With 3 or 10 nA the front end is settled within 43.1 us of the start of the supply ramp at every corner, but with no leakage the acquisition rings and takes up to 70.9 us (`startup` at 0, 3 and 10 nA in the sign-off run at b0d6ee1, schematic), so the output can still move by more than 5 mV some 29 us after the earliest release. With RSTN released 50 us after the ramp, as in the `calib` bench, the shaper baseline moves by at most 0.026 fC during the search at 0, 3 and 10 nA at every corner (same run).
+The compensator acquires the leakage only in the reset that follows power-up. A preset of about 16 us sets its hold node to the zero-leakage level, and a servo then settles the compensating current with the CSA's feedback open until the front end's reset first ends. Later resets reset the CSA alone. With 3 or 10 nA the front end is settled within 43.0 us of the start of the supply ramp at every corner, but with no leakage the acquisition rings and takes up to 72.0 us (`startup` at 0, 3 and 10 nA in the sign-off run at ff1ea15, schematic), so the output can still move by more than 5 mV some 30 us after the earliest release. Where the ringing stands at the release decides how far the hold node is left from its level, and the pair then corrects it at about 0.04 V/ms: in the `supply_dip` deck at ss_cold with no leakage the hold node was left 18 mV high, and the CSA output crept from 0.70 V at the release to 0.79 V 160 us later, where the `startup` bench ends at 0.66 V (waveforms of that deck, run outside CI at ab752d7 on the schematic). With RSTN released 50 us after the ramp, as in the `calib` bench, the shaper baseline moves by at most 0.021 fC during the search at 0, 3 and 10 nA at every corner (sign-off run at ff1ea15).
 
-A dip of the supply below 1.7 V does not run the acquisition again. The compensator takes the leakage back through its clamps instead, as after a step of the leakage (see Leakage changes), and the logic calibrates again when RSTN rises. With RSTN held low through a dip to 1.0 V for 20 us and released 50 us after the supply returns, and 10 nA of leakage, the CSA output is back within 10.5 mV of its level before the dip 0.6 ms after the front end's reset ends, and the 10 fC gain within 0.5% of its value before the dip, at tt, ss_cold and ff_hot. With no leakage the slow loop is slowest, and 1.4 ms after the release the output is within 22 mV and the gain within 3.1% (`make supply-dip`, `runs/supply-dip` at 86b5ced, schematic). No power-down is needed.
+A dip of the supply below 1.7 V does not run the acquisition again. The compensator takes the leakage back through its clamps instead, as after a step of the leakage (see Leakage changes), and the logic calibrates again when RSTN rises. With RSTN held low through a dip to 1.0 V for 20 us and released 50 us after the supply returns, and 10 nA of leakage, the CSA output is back within 9.9 mV of its level before the dip 0.6 ms after the front end's reset ends, and the 10 fC gain within 0.2% of its value before the dip, at tt, ss_cold and ff_hot. With no leakage the slow loop is slowest: at tt and ff_hot, 1.4 ms after the release, the output is within 11 mV and the gain within 0.8%; at ss_cold the output had not reached its level before the dip (see above), and 1.4 ms after the release it lies 87 mV from the level that it had before the dip, with the gain within 0.2% (`make supply-dip`, `runs/supply-dip` at 5c95977, schematic). No power-down is needed.
 
-Hold PKD_RST high through power-up and calibration, and pulse it before every event whose peak you read, because the peak detector otherwise keeps the largest excursion since its last reset. A pulse of 1 us clears a 30 fC peak: 1 us into the reset PKD_OUT lies within 0.54 mV of its level at the end of a 2 us reset (`pkd_lin` at tt, ss_cold and ff_hot at e0eefa5, schematic, figure `reset_30fc_mv`). During reset PKD_OUT follows the shaper baseline, and within 1 us after PKD_RST falls it settles at the zero-signal tracking level, within 1 mV of its level in reset at every corner (`channel` in the sign-off run at b0d6ee1, schematic). Under mismatch the level in reset can differ from the tracking level by several millivolts, so take the zero-signal level after the release, not during reset, and start events at least 1 us after it.
+Hold PKD_RST high through power-up and calibration, and pulse it before every event whose peak you read, because the peak detector otherwise keeps the largest excursion since its last reset. A pulse of 1 us clears a 30 fC peak: 1 us into the reset PKD_OUT lies within 0.38 mV of its level at the end of a 2 us reset (`pkd_lin` at tt, ss_cold and ff_hot, `signoff sim` outside CI at ab752d7, schematic, figure `reset_30fc_mv`). During reset PKD_OUT follows the shaper baseline, and within 1 us after PKD_RST falls it settles at the zero-signal tracking level, within 0.7 mV of its level in reset at every corner (`channel` in the sign-off run at ff1ea15, schematic). Under mismatch the level in reset can differ from the tracking level by several millivolts, so take the zero-signal level after the release, not during reset, and start events at least 1 us after it.
 
 ## Performance
 
 <!-- results begin -->
-These tables were written by `doc/results.py` from the `signoff run` of each configuration at commit b0d6ee1.
+These tables were written by `doc/results.py` from the `signoff run` of each configuration at commit ff1ea15.
 
 Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, with the comparator core extracted from its layout.
 
@@ -66,58 +66,58 @@ Whole channel (`signoff/argrim.toml`): schematic netlists of every leaf cell, wi
 |---|---|---|---|---|---|---|---|
 | Whole channel from power-up: calibrates, hits above threshold only, holds and resets the peak (typical) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole channel from power-up: calibrates, hits above threshold only, holds and resets the peak (every corner) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Equivalent noise charge, 1 pF detector, 3 nA leakage, from .noise on the transistors | at most 250 | 2600 | e- | ff_hot | 2395.2 | 2600 | missed on the schematic |
-| Charge gain at the shaper output, 15 mV/fC +-20% | at least 12, at most 18 | 17.067 | mV/fC | ff_hot | 14.41 | 17.067 | met on the schematic |
-| Peaking time at the shaper output, 0.5 us +-25% | at least 0.375, at most 0.625 | 0.45081 | us | ff_hot | 0.45081 | 0.54132 | met on the schematic |
-| CSA output DC shift as leakage steps from 0 to 10 nA | at most 150 | 2.9241 | mV | ff_hot | 0.82903 | 2.9241 | met on the schematic |
-| Charge gain change as leakage steps from 0 to 10 nA | at most 5 | 0.28048 | % | ff_hot | 0.19411 | 0.28048 | met on the schematic |
-| Input-referred threshold offset after calibration, worst seed, extracted comparator core | at most 0.3 | 0.15803 | fC | ff_hot sample 10 | 0.0064266 | 0.15803 | met on the schematic |
-| Input-referred threshold offset before trim (reported) | no limit | 0.22056 | fC | tt sample 1 | 0.025455 | 1.4517 | measured on the schematic (stretch) |
+| Equivalent noise charge, 1 pF detector, 3 nA leakage, from .noise on the transistors | at most 250 | 2598.5 | e- | ff_hot | 2394.1 | 2598.5 | missed on the schematic |
+| Charge gain at the shaper output, 15 mV/fC +-20% | at least 12, at most 18 | 17.064 | mV/fC | ff_hot | 14.415 | 17.064 | met on the schematic |
+| Peaking time at the shaper output, 0.5 us +-25% | at least 0.375, at most 0.625 | 0.45139 | us | ff_hot | 0.45139 | 0.53963 | met on the schematic |
+| CSA output DC shift as leakage steps from 0 to 10 nA | at most 150 | 3.0769 | mV | ff_hot | 1.2531 | 3.0769 | met on the schematic |
+| Charge gain change as leakage steps from 0 to 10 nA | at most 5 | 0.58167 | % | ss_cold | 0.29348 | 0.58167 | met on the schematic |
+| Input-referred threshold offset after calibration, worst seed, extracted comparator core | at most 0.3 | 0.17485 | fC | ff_hot sample 4 | 0.0063765 | 0.17485 | met on the schematic |
+| Input-referred threshold offset before trim (reported) | no limit | 0.2266 | fC | tt sample 1 | 0.021386 | 1.4557 | measured on the schematic (stretch) |
 | Calibration finished after reset release | at most 100 | 81.506 | us | ss_cold sample 3 | 81.506 | 81.506 | met on the schematic |
-| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV) | at least 50 | 62.347 | mV | tt | 62.347 | 62.967 | met on the schematic |
-| Supply power, idle after calibration | at most 160 | 154.54 | uW | tt | 154.54 | 154.54 | met on the schematic |
-| Peak-detector output, largest deviation from the straight line over 1 to 30 fC, in % of the 30 fC output | at most 1 | 1.4895 | % | tt | 1.4895 | 1.4895 | missed on the schematic (stretch) |
-| Equivalent noise charge under the binding conditions, stretch | at most 220 | 2600 | e- | ff_hot | 2395.2 | 2600 | missed on the schematic (stretch) |
-| Phase margin of the charge amplifier loop with the 1 pF detector | at least 45 | 88.554 | deg | ss_cold | 88.554 | 97.37 | met on the schematic |
-| Phase margin of the shaper's high-pass amplifier loop | at least 45 | 72.517 | deg | ff_hot | 72.517 | 74.584 | met on the schematic |
-| Phase margin of the peak detector's tracking loop | at least 45 | 50.996 | deg | ff_hot | 50.996 | 55.436 | met on the schematic |
-| From the supply ramp to bias currents within 5% and CSA output and shaper baseline within 5 mV of their final values | at most 50 | 42.961 | us | ff_hot | 42.008 | 42.961 | met on the schematic |
-| Verilog-A model against the transistors, shaper peak amplitude at 10 fC | at most 5 | 2.6869 | % | ss_cold | 0.69422 | 2.6869 | met on the schematic |
+| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV) | at least 50 | 64.446 | mV | tt | 64.446 | 64.908 | met on the schematic |
+| Supply power, idle after calibration | at most 160 | 158.51 | uW | tt | 158.51 | 158.51 | met on the schematic |
+| Peak-detector output, largest deviation from the straight line over 1 to 30 fC, in % of the 30 fC output | at most 1 | 1.4719 | % | tt | 1.4719 | 1.4719 | missed on the schematic (stretch) |
+| Equivalent noise charge under the binding conditions, stretch | at most 220 | 2598.5 | e- | ff_hot | 2394.1 | 2598.5 | missed on the schematic (stretch) |
+| Phase margin of the charge amplifier loop with the 1 pF detector | at least 45 | 87.542 | deg | ss_cold | 87.542 | 97.268 | met on the schematic |
+| Phase margin of the shaper's high-pass amplifier loop | at least 45 | 72.661 | deg | ff_hot | 72.661 | 74.809 | met on the schematic |
+| Phase margin of the peak detector's tracking loop | at least 45 | 50.803 | deg | ff_hot | 50.803 | 55.192 | met on the schematic |
+| From the supply ramp to bias currents within 5% and CSA output and shaper baseline within 5 mV of their final values | at most 50 | 42.951 | us | ff_hot | 42.008 | 42.951 | met on the schematic |
+| Verilog-A model against the transistors, shaper peak amplitude at 10 fC | at most 5 | 2.3853 | % | ss_cold | 0.93761 | 2.3853 | met on the schematic |
 | Self-checking bench of the calibration logic around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 4.38 | ns | tt | 4.38 | 4.38 | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.161 | ns | tt | 0.161 | 0.161 | met |
-| Shaper baseline drift between the MSB decision and the threshold ramps, a fifth of the offset limit | at most 0.06 | 0.039358 | fC | ff_hot sample 3 | 0.0016359 | 0.039358 | met on the schematic |
-| Noise of the front end without the shaper (detector leakage, compensator, CSA, bias), the sum of the plan's lines | at most 232 | 240.64 | e- | ff_hot | 229.27 | 240.64 | missed on the schematic |
-| Peaking time at the shaper output, 30 fC | at least 0.375, at most 0.625 | 0.57677 | us | ss_cold | 0.46009 | 0.57677 | met on the schematic |
-| Damping of the compensator's slow loop, least damped pole pair of the CSA output's response to a current at IN | at least 0.7 | 1.0806 |  | ff_hot leak=10n | 1.0806 | 4.0784 | met on the schematic |
-| Front end settled after the supply ramp, at 0, 3 and 10 nA of detector leakage | at most 50 | 70.906 | us | ss_cold leak=0 | 42.008 | 70.906 | missed on the schematic |
-| Front end settled after the supply ramp, worst mismatch sample | at most 50 | 141.75 | us | ff_hot sample 12 | 42.008 | 141.75 | missed on the schematic |
-| Threshold offset after calibration at 0, 3 and 10 nA of detector leakage | at most 0.3 | 0.10684 | fC | ss_cold leak=0 | 0.0013936 | 0.10684 | met on the schematic |
+| Shaper baseline drift between the MSB decision and the threshold ramps, a fifth of the offset limit | at most 0.06 | 0.039376 | fC | ff_hot sample 3 | 0.0012635 | 0.039376 | met on the schematic |
+| Noise of the front end without the shaper (detector leakage, compensator, CSA, bias), the sum of the plan's lines | at most 232 | 241.2 | e- | ff_hot | 229.8 | 241.2 | missed on the schematic |
+| Peaking time at the shaper output, 30 fC | at least 0.375, at most 0.625 | 0.57573 | us | ss_cold | 0.46103 | 0.57573 | met on the schematic |
+| Damping of the compensator's slow loop, least damped pole pair of the CSA output's response to a current at IN | at least 0.7 | 1.1068 |  | ff_hot leak=10n | 1.1068 | 4.0902 | met on the schematic |
+| Front end settled after the supply ramp, at 0, 3 and 10 nA of detector leakage | at most 50 | 72.046 | us | ss_cold leak=0 | 42.008 | 72.046 | missed on the schematic |
+| Front end settled after the supply ramp, worst mismatch sample | at most 50 | 141.47 | us | ff_hot sample 12 | 42.008 | 141.47 | missed on the schematic |
+| Threshold offset after calibration at 0, 3 and 10 nA of detector leakage | at most 0.3 | 0.12472 | fC | ss_cold leak=0 | 0.0094211 | 0.12472 | met on the schematic |
 | Calibration finished after reset release, at 0, 3 and 10 nA of detector leakage | at most 100 | 81.506 | us | ss_cold leak=0 | 81.506 | 81.506 | met on the schematic |
-| Shaper baseline drift between the MSB decision and the threshold ramps, at 0, 3 and 10 nA of detector leakage | at most 0.06 | 0.021597 | fC | ff_hot leak=0 | 0.0014421 | 0.021597 | met on the schematic |
+| Shaper baseline drift between the MSB decision and the threshold ramps, at 0, 3 and 10 nA of detector leakage | at most 0.06 | 0.020931 | fC | ff_hot leak=0 | 0.0004802 | 0.020931 | met on the schematic |
 | A 0.2 us RSTN pulse after calibration clears CAL_DONE, recalibrates within 100 us to within 1 LSB, and leaves the CSA output within 5 mV | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Comparator hits within 390 us of a 30 fC event at VTH = VBL + 45 mV, code 16, while the CSA returns | at least 1, at most 1 | 1 |  | tt leak=0 | 1 | 1 | met on the schematic |
-| CSA output DC shift as leakage steps from 3 to 10 nA in operation, largest over 1.4 to 1.8 ms after the step | at most 150 | 7.7359 | mV | ff_hot | 5.5076 | 7.7359 | met on the schematic |
-| Charge gain change as leakage steps from 3 to 10 nA in operation, 10 fC before the step and 1.8 ms after it | at most 5 | 0.17312 | % | tt | 0.096984 | 0.17312 | met on the schematic |
-| CSA output DC shift as leakage falls from 10 nA to 0 in operation, largest over 1.4 to 1.8 ms after the fall | at most 150 | 3.6808 | mV | ff_hot | 1.9354 | 3.6808 | met on the schematic |
-| Charge gain change as leakage falls from 10 nA to 0 in operation, 10 fC before the fall and 1.8 ms after it | at most 5 | 1.2152 | % | ss_cold | 0.60178 | 1.2152 | met on the schematic |
+| CSA output DC shift as leakage steps from 3 to 10 nA in operation, largest over 1.4 to 1.8 ms after the step | at most 150 | 7.6321 | mV | ff_hot | 5.6866 | 7.6321 | met on the schematic |
+| Charge gain change as leakage steps from 3 to 10 nA in operation, 10 fC before the step and 1.8 ms after it | at most 5 | 0.48934 | % | ss_cold | 0.16284 | 0.48934 | met on the schematic |
+| CSA output DC shift as leakage falls from 10 nA to 0 in operation, largest over 1.4 to 1.8 ms after the fall | at most 150 | 3.8043 | mV | ff_hot | 2.3351 | 3.8043 | met on the schematic |
+| Charge gain change as leakage falls from 10 nA to 0 in operation, 10 fC before the fall and 1.8 ms after it | at most 5 | 1.0702 | % | ss_cold | 0.55172 | 1.0702 | met on the schematic |
 
 Whole channel at slow transistors, 1.7 V and 70 C and at fast transistors, 1.9 V and 0 C (`signoff/argrim_crossings.toml`): netlists as for the whole channel.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Charge gain at the shaper output, 10 fC | at least 12, at most 18 | 17.861 | mV/fC | ff_cold | 13.857 | 17.861 | met on the schematic |
-| Peaking time at the shaper output, 10 fC | at least 0.375, at most 0.625 | 0.39707 | us | ff_cold | 0.39707 | 0.59794 | met on the schematic |
-| Peaking time at the shaper output, 1 fC | at least 0.375, at most 0.625 | 0.37836 | us | ff_cold | 0.37836 | 0.57956 | met on the schematic |
-| Peaking time at the shaper output, 30 fC | at least 0.375, at most 0.625 | 0.62234 | us | ss_hot | 0.41401 | 0.62234 | met on the schematic |
+| Charge gain at the shaper output, 10 fC | at least 12, at most 18 | 17.904 | mV/fC | ff_cold | 13.838 | 17.904 | met on the schematic |
+| Peaking time at the shaper output, 10 fC | at least 0.375, at most 0.625 | 0.39517 | us | ff_cold | 0.39517 | 0.59867 | met on the schematic |
+| Peaking time at the shaper output, 1 fC | at least 0.375, at most 0.625 | 0.37603 | us | ff_cold | 0.37603 | 0.57991 | met on the schematic |
+| Peaking time at the shaper output, 30 fC | at least 0.375, at most 0.625 | 0.62346 | us | ss_hot | 0.4124 | 0.62346 | met on the schematic |
 
 Comparator core (`signoff/comparator.toml`): extracted from its layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV), on the extracted core | at least 50 | 62.343 | mV | tt | 62.343 | 62.963 | met |
+| Trim DAC range at the comparator input, the smaller of its two ends (covers at least +-50 mV), on the extracted core | at least 50 | 64.444 | mV | tt | 64.444 | 64.906 | met |
 | Extra comparator output edges over slow and fast input crossings, VTH from VBL + 20 mV to 1.25 V through 10 kohm, on the extracted core | at most 0 | 0 |  | tt | 0 | 0 | met |
 <!-- results end -->
 
@@ -137,26 +137,26 @@ The drawn comparator core is shown below, drawn by `doc/layout_plot.py` from the
 
 ## Return after large events
 
-The compensator's pair returns at most half its 0.85 nA tail from IN, so a large event leaves the CSA output high for tens of microseconds, and its slow loop then undershoots the baseline. For 30 fC at VTH = VBL + 45 mV the comparator gives exactly one HIT at 0, 3 and 10 nA at every corner (`hits` in the sign-off run at b0d6ee1, schematic).
+The compensator's pair returns at most half its 0.85 nA tail from IN, so a large event leaves the CSA output high for tens of microseconds, and its slow loop then undershoots the baseline. For 30 fC at VTH = VBL + 45 mV the comparator gives exactly one HIT at 0, 3 and 10 nA at every corner (`hits` in the sign-off run at ff1ea15, schematic).
 
 | Corner | CSA step (mV) | Back to 10% of the step, 0 / 3 / 10 nA (us) | Undershoot, 0 / 3 / 10 nA (mV) |
 |---|---|---|---|
-| tt | 306 | 69 / 58 / 49 | 4.2 / 19.5 / 32.8 |
-| ss_cold | 281 | 78 / 65 / 56 | 3.9 / 18.4 / 30.2 |
-| ff_hot | 346 | 62 / 52 / 44 | 4.6 / 20.5 / 35.2 |
+| tt | 308 | 66 / 56 / 47 | 4.2 / 18.9 / 31.8 |
+| ss_cold | 279 | 74 / 62 / 54 | 3.9 / 17.7 / 29.2 |
+| ff_hot | 348 | 59 / 51 / 43 | 4.6 / 19.9 / 34.3 |
 
 ## Leakage changes
 
 The compensator follows a change of the detector leakage in operation. A step of a few nanoamperes is faster than the hold node can follow on the pair's tail, so the CSA output moves until a clamp onto IN takes the difference, 0.57 to 0.69 V above IN for a rise and about 0.5 V below it for a fall (waveforms of a step deck at tt, ss_cold and ff_hot, run outside CI on the schematic). The clamp holds IN at virtual ground, and its current drives the hold node until the compensating source carries the new leakage. The CSA output then returns to its baseline on the pair. Pulses that arrive while the CSA output is away from its baseline were not simulated.
 
-The table gives the CSA output's largest distance from its level before the step over 1.4 to 1.8 ms after it, and the change of the 10 fC gain between a pulse before the step and one 1.8 ms after it (`leak` in the sign-off run at b0d6ee1, schematic).
+The table gives the CSA output's largest distance from its level before the step over 1.4 to 1.8 ms after it, and the change of the 10 fC gain between a pulse before the step and one 1.8 ms after it (`leak` in the sign-off run at ff1ea15, schematic).
 
 | Step | Shift, tt / ss_cold / ff_hot (mV) | Gain change, tt / ss_cold / ff_hot (%) |
 |---|---|---|
-| 0 to 10 nA | 2.1 / 0.8 / 2.9 | 0.25 / 0.19 / 0.28 |
-| 3 to 10 nA | 7.0 / 5.5 / 7.7 | 0.17 / 0.10 / 0.14 |
-| 10 nA to 0 | 3.2 / 1.9 / 3.7 | 0.63 / 1.22 / 0.60 |
+| 0 to 10 nA | 2.3 / 1.3 / 3.1 | 0.52 / 0.58 / 0.29 |
+| 3 to 10 nA | 6.9 / 5.7 / 7.6 | 0.45 / 0.49 / 0.16 |
+| 10 nA to 0 | 3.5 / 2.3 / 3.8 | 0.59 / 1.07 / 0.55 |
 
 ## Limitations
 
-Every figure that misses its limit is listed with its reason in `signoff/pending`, which CI prints on every run. Each CAL edge moves about 0.5 pF times (VTH - VBL) of charge (22 fC at a 45 mV threshold) between VTH and VBL in every pixel, which the periphery's drivers must absorb across the array. That exchange is not simulated for an array. The equivalent noise charge is the largest of these: the DC feedback transconductor of the high-pass stage and the attenuated transconductors of the integrator add far more noise than the plan allowed, and their redesign is open. The front end without the shaper meets its budget at tt and ss_cold and is 4% over it at ff_hot, in the CSA and the compensator. Because the compensator's pair is linear over only about 70 mV of the CSA output, small pulses decay faster than large ones, and the gain at 1 fC is about 8% below the gain at 10 fC. The offset after calibration in the tables comes from transient runs, in which the devices are silent, so it leaves out noise: with the present noise at the shaper output, 5.7, 5.2 and 6.4 mV rms at tt, ss_cold and ff_hot (the ENC row times the 1 fC gain of the noise bench), more than one trim step of about 4.2 mV (`trim`), the decisions near the trip point are set by noise, and a chip's calibrated offset is not expected to hold 0.3 fC until the ENC row is met. The shaper's time constants move with C times T, 28% above tt at slow transistors, 1.7 V and 70 C and 19% below at fast transistors, 1.9 V and 0 C, so the peaking time of 1 to 30 fC spans 0.378 to 0.622 us over the crossings of the operating range, within 1% of both ends of its limits (`runs/peaking-crossings`, schematic). At slow transistors with the passives at their low corner (0 C, 1.7 V), a crossing that the kit's corners do not pair, the gain is 19.4 mV/fC against 18 (`runs/crossings` at ecb94e7, schematic).
+Every figure that misses its limit is listed with its reason in `signoff/pending`, which CI prints on every run. Each CAL edge moves about 0.5 pF times (VTH - VBL) of charge (22 fC at a 45 mV threshold) between VTH and VBL in every pixel, which the periphery's drivers must absorb across the array. That exchange is not simulated for an array. The equivalent noise charge is the largest of these: the DC feedback transconductor of the high-pass stage and the attenuated transconductors of the integrator add far more noise than the plan allowed, and their redesign is open. The front end without the shaper meets its budget at tt and ss_cold and is 4% over it at ff_hot, in the CSA and the compensator. Because the compensator's pair is linear over only about 70 mV of the CSA output, small pulses decay faster than large ones, and the gain at 1 fC is about 8% below the gain at 10 fC. The offset after calibration in the tables comes from transient runs, in which the devices are silent, so it leaves out noise: with the present noise at the shaper output, 5.7, 5.2 and 6.4 mV rms at tt, ss_cold and ff_hot (the ENC row times the 1 fC gain of the noise bench), more than one trim step of about 4.3 mV (`trim`), the decisions near the trip point are set by noise, and a chip's calibrated offset is not expected to hold 0.3 fC until the ENC row is met. The shaper's time constants move with C times T, 28% above tt at slow transistors, 1.7 V and 70 C and 19% below at fast transistors, 1.9 V and 0 C, so the peaking time of 1 to 30 fC spans 0.376 to 0.623 us over the crossings of the operating range, within 0.3% of both ends of its limits (`runs/peaking-crossings` at 238cfd4, schematic). At slow transistors with the passives at their low corner (0 C, 1.7 V), a crossing that the kit's corners do not pair, the gain is 19.4 mV/fC against 18 (`runs/crossings` at ecb94e7, schematic).
