@@ -41,3 +41,11 @@ the CSA output and on H, which op releases once it has converged. A
 guess on the CSA output alone left ``stab`` at the false point. ``stab``
 also runs each peak-detector sink from its own operating point. Where op
 had converged before, the figures are unchanged.
+
+The guesses do not reach every condition. At ss transistors with the
+passives low, 0 C and 1.7 V (``make crossings``, ``runs/crossings`` at
+ff1ea15), ``stab``'s op for the 5 nA sink at 3 nA still stops on a false
+point with IN near 0.1 V. Guesses on IN, the shaper and the peak
+detector as well cleared that case but put ``stab`` at ss_cold with
+10 nA on a false point, so the bench keeps the two guesses, and the case
+stands in ``signoff/pending`` (``crossing-stab``).

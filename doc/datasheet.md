@@ -159,4 +159,4 @@ The table gives the CSA output's largest distance from its level before the step
 
 ## Limitations
 
-Every figure that misses its limit is listed with its reason in `signoff/pending`, which CI prints on every run. Each CAL edge moves about 0.5 pF times (VTH - VBL) of charge (22 fC at a 45 mV threshold) between VTH and VBL in every pixel, which the periphery's drivers must absorb across the array. That exchange is not simulated for an array. The equivalent noise charge is the largest of these: the DC feedback transconductor of the high-pass stage and the attenuated transconductors of the integrator add far more noise than the plan allowed, and their redesign is open. The front end without the shaper meets its budget at tt and ss_cold and is 4% over it at ff_hot, in the CSA and the compensator. Because the compensator's pair is linear over only about 70 mV of the CSA output, small pulses decay faster than large ones, and the gain at 1 fC is about 8% below the gain at 10 fC. The offset after calibration in the tables comes from transient runs, in which the devices are silent, so it leaves out noise: with the present noise at the shaper output, 5.7, 5.2 and 6.4 mV rms at tt, ss_cold and ff_hot (the ENC row times the 1 fC gain of the noise bench), more than one trim step of about 4.3 mV (`trim`), the decisions near the trip point are set by noise, and a chip's calibrated offset is not expected to hold 0.3 fC until the ENC row is met. The shaper's time constants move with C times T, 28% above tt at slow transistors, 1.7 V and 70 C and 19% below at fast transistors, 1.9 V and 0 C, so the peaking time of 1 to 30 fC spans 0.376 to 0.623 us over the crossings of the operating range, within 0.3% of both ends of its limits (`runs/peaking-crossings` at 238cfd4, schematic). At slow transistors with the passives at their low corner (0 C, 1.7 V), a crossing that the kit's corners do not pair, the gain is 19.4 mV/fC against 18 (`runs/crossings` at ecb94e7, schematic).
+Every figure that misses its limit is listed with its reason in `signoff/pending`, which CI prints on every run. Each CAL edge moves about 0.5 pF times (VTH - VBL) of charge (22 fC at a 45 mV threshold) between VTH and VBL in every pixel, which the periphery's drivers must absorb across the array. That exchange is not simulated for an array. The equivalent noise charge is the largest of these: the DC feedback transconductor of the high-pass stage and the attenuated transconductors of the integrator add far more noise than the plan allowed, and their redesign is open. The front end without the shaper meets its budget at tt and ss_cold and is 4% over it at ff_hot, in the CSA and the compensator. Because the compensator's pair is linear over only about 70 mV of the CSA output, small pulses decay faster than large ones, and the gain at 1 fC is about 8% below the gain at 10 fC. The offset after calibration in the tables comes from transient runs, in which the devices are silent, so it leaves out noise: with the present noise at the shaper output, 5.7, 5.2 and 6.4 mV rms at tt, ss_cold and ff_hot (the ENC row times the 1 fC gain of the noise bench), more than one trim step of about 4.3 mV (`trim`), the decisions near the trip point are set by noise, and a chip's calibrated offset is not expected to hold 0.3 fC until the ENC row is met. The shaper's time constants move with C times T, 28% above tt at slow transistors, 1.7 V and 70 C and 19% below at fast transistors, 1.9 V and 0 C, so the peaking time of 1 to 30 fC spans 0.376 to 0.623 us over the crossings of the operating range, within 0.3% of both ends of its limits (`runs/peaking-crossings` at 238cfd4, schematic). At slow transistors with the passives at their low corner (0 C, 1.7 V), a crossing that the kit's corners do not pair, the gain is 19.4 mV/fC against 18 (`runs/crossings` at ff1ea15, schematic).
