@@ -28,7 +28,7 @@ C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=NT}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=IBK}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=NT1}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VSS}
-T {tail, 0.42/15 in two: 0.85 nA from the IBK diode. A longer stack charges its inner nodes at sub-nA and reaches its current only about 100 us after power-up} 780 50 0 0 0.2 0.2 {}
+T {tail, 0.42/15 in two: 0.90 nA from the IBK diode at tt. A longer stack charges its inner nodes at sub-nA and reaches its current only about 100 us after power-up} 780 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=M3B L=15.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=NT1}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=IBK}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 440 1250 0 1 {name=l84 lab=N5}
 C {lab_pin.sym} 400 1280 0 0 {name=l85 lab=IBK}
 C {lab_pin.sym} 440 1310 0 1 {name=l86 lab=N5S1}
 C {lab_pin.sym} 440 1280 0 1 {name=l87 lab=VSS}
-T {tail copy: 0.85 nA into M16} 360 1330 0 0 0.2 0.2 {}
+T {tail copy: 0.90 nA into M16} 360 1330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1280 0 0 {name=M5B L=15.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1250 0 1 {name=l88 lab=N5S1}
 C {lab_pin.sym} 820 1280 0 0 {name=l89 lab=IBK}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1700 1250 0 1 {name=l96 lab=VDD}
 C {lab_pin.sym} 1660 1280 0 0 {name=l97 lab=VH0}
 C {lab_pin.sym} 1700 1310 0 1 {name=l98 lab=VH0}
 C {lab_pin.sym} 1700 1280 0 1 {name=l99 lab=VDD}
-T {0.42/20 at 0.85 nA has the VSG of M9 at 0.43 nA, the zero-leakage level of H} 1620 1330 0 0 0.2 0.2 {}
+T {0.42/20 at 0.90 nA has the VSG of M9 at 0.45 nA, the zero-leakage level of H} 1620 1330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1280 0 0 {name=M12 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1250 0 1 {name=l100 lab=OD}
 C {lab_pin.sym} 2080 1280 0 0 {name=l101 lab=VH0}
@@ -425,7 +425,7 @@ C {lab_pin.sym} 20 3810 0 1 {name=l266 lab=KD}
 C {lab_pin.sym} -20 3840 0 0 {name=l267 lab=FB}
 C {lab_pin.sym} 20 3870 0 1 {name=l268 lab=IN}
 C {lab_pin.sym} 20 3840 0 1 {name=l269 lab=VSS}
-T {clamp onto IN from the CSA output, which it holds 0.57 to 0.69 V above IN through a leakage step, so the CSA never rails and IN stays at virtual ground. L 4 keeps it near 50 pA at ff_hot at the 0.35 V of a 30 fC pulse} -60 3890 0 0 0.2 0.2 {}
+T {clamp onto IN from the CSA output, which it holds 0.55 to 0.70 V above IN through a leakage step, so the CSA never rails and IN stays at virtual ground. L 4 keeps it near 50 pA at ff_hot at the 0.35 V of a 30 fC pulse} -60 3890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 3840 0 0 {name=M61 L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 3810 0 1 {name=l270 lab=VDD}
 C {lab_pin.sym} 400 3840 0 0 {name=l271 lab=KD}

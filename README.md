@@ -16,7 +16,7 @@ Argrim is a self-calibrating pixel readout channel for hybrid CdZnTe gamma camer
 
 | Cell | Function |
 |---|---|
-| krummenacher | DC feedback of the CSA (a 0.85 nA Krummenacher pair) and source of the detector leakage, whose compensating device is driven from an integrating hold node, with the leakage acquired while the front end is in reset and clamps onto IN that drive the hold node through a step of the leakage |
+| krummenacher | DC feedback of the CSA (a Krummenacher pair with a 0.90 nA tail at tt) and source of the detector leakage, whose compensating device is driven from an integrating hold node, with the leakage acquired while the front end is in reset and clamps onto IN that drive the hold node through a step of the leakage |
 | csa | folded-cascode charge amplifier with a PMOS input pair (400/0.18), resistively degenerated fold sinks and loads, a fold-node clamp against a second state, Cf = 100 fF, injection capacitor, and filtered reference and bias lines |
 | shaper_hp | CR high-pass with a gain of 1.5 and a gm-C feedback element |
 | shaper_int | RC low-pass as a gm-C integrator with a gain of 2.85, baseline held at VBL |

@@ -45,11 +45,11 @@ Hold RSTN low while the supply ramps, and keep it low until the supply and IREF 
 | 81 | CAL is cleared |
 | 82 | CAL_DONE is set and the logic idles until the next reset |
 
-With a 1 MHz clock CAL_DONE rises 81.5 us after the release (specification limit 100 us). CLK must run while RSTN is high, because the reset is released by counting its edges. The trim code cancels the offset at the supply and temperature of its calibration, and the logic does not track either. Pulse RSTN to calibrate again after the supply or the temperature has moved since the last calibration.
+With a 1 MHz clock CAL_DONE rises 81.5 us after the release (specification limit 100 us; `calib` in the sign-off run at ff1ea15, schematic). CLK must run while RSTN is high, because the reset is released by counting its edges. The trim code cancels the offset at the supply and temperature of its calibration, and the logic does not track either. Pulse RSTN to calibrate again after the supply or the temperature has moved since the last calibration.
 
 RSTN has no minimum low time. A pulse of any length, down to a few nanoseconds between two CLK edges, sets the internal reset at once, clears CAL_DONE and the trim code, and restarts the sequence above from its rising edge, so the channel is calibrated again 81.5 us after the pulse ends. The compensator keeps the leakage that it holds through such a reset. With a 0.2 us pulse after calibration, CAL_DONE falls within 4 ns, the reset lasts 31.5 us, the second calibration ends 81.5 us after the pulse on the same trim code, and the CSA output returns within 0.52 mV of its level before the pulse at every corner (`rstn_pulse` in the sign-off run at ff1ea15, schematic).
 
-The compensator acquires the leakage only in the reset that follows power-up. A preset of about 16 us sets its hold node to the zero-leakage level, and a servo then settles the compensating current with the CSA's feedback open until the front end's reset first ends. Later resets reset the CSA alone. With 3 or 10 nA the front end is settled within 43.0 us of the start of the supply ramp at every corner, but with no leakage the acquisition rings and takes up to 72.0 us (`startup` at 0, 3 and 10 nA in the sign-off run at ff1ea15, schematic), so the output can still move by more than 5 mV some 30 us after the earliest release. Where the ringing stands at the release decides how far the hold node is left from its level, and the pair then corrects it at about 0.04 V/ms: in the `supply_dip` deck at ss_cold with no leakage the hold node was left 18 mV high, and the CSA output crept from 0.70 V at the release to 0.79 V 160 us later, where the `startup` bench ends at 0.66 V (waveforms of that deck, run outside CI at ab752d7 on the schematic). With RSTN released 50 us after the ramp, as in the `calib` bench, the shaper baseline moves by at most 0.021 fC during the search at 0, 3 and 10 nA at every corner (sign-off run at ff1ea15).
+The compensator acquires the leakage only in the reset that follows power-up. A preset that ends 13 to 17 us after the supply ramp starts (tt 15.2, ss_cold 17.3 and ff_hot 13.2 us, `startup` with the preset pulse saved, run outside CI at fcaaca6 on the schematic) sets its hold node to the zero-leakage level, and a servo then settles the compensating current with the CSA's feedback open until the front end's reset first ends. Later resets reset the CSA alone. With 3 or 10 nA the front end is settled within 43.0 us of the start of the supply ramp at every corner, but with no leakage the acquisition rings and takes up to 72.0 us (`startup` at 0, 3 and 10 nA in the sign-off run at ff1ea15, schematic), so the output can still move by more than 5 mV some 30 us after the earliest release. Where the ringing stands at the release decides how far the hold node is left from its level, and the pair then corrects it at about 0.04 V/ms: in the `supply_dip` deck at ss_cold with no leakage the hold node was left 18 mV high, and the CSA output crept from 0.70 V at the release to 0.79 V 160 us later, where the `startup` bench ends at 0.66 V (waveforms of that deck, run outside CI at ab752d7 on the schematic). With RSTN released 50 us after the ramp, as in the `calib` bench, the shaper baseline moves by at most 0.021 fC during the search at 0, 3 and 10 nA at every corner (sign-off run at ff1ea15).
 
 A dip of the supply below 1.7 V does not run the acquisition again. The compensator takes the leakage back through its clamps instead, as after a step of the leakage (see Leakage changes), and the logic calibrates again when RSTN rises. With RSTN held low through a dip to 1.0 V for 20 us and released 50 us after the supply returns, and 10 nA of leakage, the CSA output is back within 9.9 mV of its level before the dip 0.6 ms after the front end's reset ends, and the 10 fC gain within 0.2% of its value before the dip, at tt, ss_cold and ff_hot. With no leakage the slow loop is slowest: at tt and ff_hot, 1.4 ms after the release, the output is within 11 mV and the gain within 0.8%; at ss_cold the output had not reached its level before the dip (see above), and 1.4 ms after the release it lies 87 mV from the level that it had before the dip, with the gain within 0.2% (`make supply-dip`, `runs/supply-dip` at 5c95977, schematic). No power-down is needed.
 
@@ -137,7 +137,7 @@ The drawn comparator core is shown below, drawn by `doc/layout_plot.py` from the
 
 ## Return after large events
 
-The compensator's pair returns at most half its 0.85 nA tail from IN, so a large event leaves the CSA output high for tens of microseconds, and its slow loop then undershoots the baseline. For 30 fC at VTH = VBL + 45 mV the comparator gives exactly one HIT at 0, 3 and 10 nA at every corner (`hits` in the sign-off run at ff1ea15, schematic).
+The compensator's pair returns at most half its tail from IN (0.90, 0.78 and 1.02 nA at tt, ss_cold and ff_hot, from the operating point of the `tran` deck, run outside CI at fcaaca6 on the schematic), so a large event leaves the CSA output high for tens of microseconds, and its slow loop then undershoots the baseline. For 30 fC at VTH = VBL + 45 mV the comparator gives exactly one HIT at 0, 3 and 10 nA at every corner (`hits` in the sign-off run at ff1ea15, schematic).
 
 | Corner | CSA step (mV) | Back to 10% of the step, 0 / 3 / 10 nA (us) | Undershoot, 0 / 3 / 10 nA (mV) |
 |---|---|---|---|
@@ -147,7 +147,7 @@ The compensator's pair returns at most half its 0.85 nA tail from IN, so a large
 
 ## Leakage changes
 
-The compensator follows a change of the detector leakage in operation. A step of a few nanoamperes is faster than the hold node can follow on the pair's tail, so the CSA output moves until a clamp onto IN takes the difference, 0.57 to 0.69 V above IN for a rise and about 0.5 V below it for a fall (waveforms of a step deck at tt, ss_cold and ff_hot, run outside CI on the schematic). The clamp holds IN at virtual ground, and its current drives the hold node until the compensating source carries the new leakage. The CSA output then returns to its baseline on the pair. Pulses that arrive while the CSA output is away from its baseline were not simulated.
+The compensator follows a change of the detector leakage in operation. A step of a few nanoamperes is faster than the hold node can follow on the pair's tail, so the CSA output moves until a clamp onto IN takes the difference, 0.55 to 0.70 V above IN for a rise and 0.44 to 0.58 V below it for a fall (waveforms of the `leak` deck with IN saved, at tt, ss_cold and ff_hot, run outside CI at fcaaca6 on the schematic). The clamp holds IN at virtual ground, and its current drives the hold node until the compensating source carries the new leakage. The CSA output then returns to its baseline on the pair. Pulses that arrive while the CSA output is away from its baseline were not simulated.
 
 The table gives the CSA output's largest distance from its level before the step over 1.4 to 1.8 ms after it, and the change of the 10 fC gain between a pulse before the step and one 1.8 ms after it (`leak` in the sign-off run at ff1ea15, schematic).
 
@@ -159,4 +159,4 @@ The table gives the CSA output's largest distance from its level before the step
 
 ## Limitations
 
-Every figure that misses its limit is listed with its reason in `signoff/pending`, which CI prints on every run. Each CAL edge moves about 0.5 pF times (VTH - VBL) of charge (22 fC at a 45 mV threshold) between VTH and VBL in every pixel, which the periphery's drivers must absorb across the array. That exchange is not simulated for an array. The equivalent noise charge is the largest of these: the DC feedback transconductor of the high-pass stage and the attenuated transconductors of the integrator add far more noise than the plan allowed, and their redesign is open. The front end without the shaper meets its budget at tt and ss_cold and is 4% over it at ff_hot, in the CSA and the compensator. Because the compensator's pair is linear over only about 70 mV of the CSA output, small pulses decay faster than large ones, and the gain at 1 fC is about 8% below the gain at 10 fC. The offset after calibration in the tables comes from transient runs, in which the devices are silent, so it leaves out noise: with the present noise at the shaper output, 5.7, 5.2 and 6.4 mV rms at tt, ss_cold and ff_hot (the ENC row times the 1 fC gain of the noise bench), more than one trim step of about 4.3 mV (`trim`), the decisions near the trip point are set by noise, and a chip's calibrated offset is not expected to hold 0.3 fC until the ENC row is met. The shaper's time constants move with C times T, 28% above tt at slow transistors, 1.7 V and 70 C and 19% below at fast transistors, 1.9 V and 0 C, so the peaking time of 1 to 30 fC spans 0.376 to 0.623 us over the crossings of the operating range, within 0.3% of both ends of its limits (`runs/peaking-crossings` at 238cfd4, schematic). At slow transistors with the passives at their low corner (0 C, 1.7 V), a crossing that the kit's corners do not pair, the gain is 19.4 mV/fC against 18 (`runs/crossings` at ff1ea15, schematic).
+Every figure that misses its limit is listed with its reason in `signoff/pending`, which CI prints on every run. Each CAL edge moves about 0.5 pF times (VTH - VBL) of charge (22 fC at a 45 mV threshold) between VTH and VBL in every pixel, which the periphery's drivers must absorb across the array. That exchange is not simulated for an array. The equivalent noise charge is the largest of these: the DC feedback transconductor of the high-pass stage and the attenuated transconductors of the integrator add far more noise than the plan allowed, and their redesign is open. The front end without the shaper meets its budget at tt and ss_cold and is 4% over it at ff_hot, in the CSA and the compensator (`noise` in the sign-off run at ff1ea15, schematic). Because the compensator's pair is linear over only about 70 mV of the CSA output, small pulses decay faster than large ones, and the gain at 1 fC is about 8% below the gain at 10 fC (`tran` in the same run). The offset after calibration in the tables comes from transient runs, in which the devices are silent, so it leaves out noise: with the present noise at the shaper output, 5.7, 5.2 and 6.4 mV rms at tt, ss_cold and ff_hot (the ENC row times the 1 fC gain of the noise bench, same run), more than one trim step of about 4.3 mV (`trim`, same run), the decisions near the trip point are set by noise, and a chip's calibrated offset is not expected to hold 0.3 fC until the ENC row is met. The shaper's time constants move with C times T, 28% above tt at slow transistors, 1.7 V and 70 C and 19% below at fast transistors, 1.9 V and 0 C (the kit's MIM capacitance at its high and low corners times the absolute temperature), so the peaking time of 1 to 30 fC spans 0.376 to 0.623 us over the crossings of the operating range, within 0.3% of both ends of its limits (`runs/peaking-crossings` at 238cfd4, schematic). At slow transistors with the passives at their low corner (0 C, 1.7 V), a crossing that the kit's corners do not pair, the gain is 19.4 mV/fC against 18 (`runs/crossings` at ff1ea15, schematic).
