@@ -142,7 +142,7 @@ Other targets:
 | `make supply-dip` | runs the front end through a supply dip to 1.0 V at 0 and 10 nA and records it in `runs/supply-dip` |
 | `make datasheet` | redraws the plots, the results tables and the layout picture from the last sign-off runs and the drawn core |
 
-The leak deck simulates three 2 ms runs of the front end and is the longest single deck: 287 s from start to end at tt within a CI run at bae2140, on one ngspice thread while the other benches ran. The startup deck simulates 200 us from the supply ramp: four runs at tt, one after another on one ngspice thread, took 198 s of CPU in all, timed with `/usr/bin/time` around `signoff sim` at commit b061b18 while other simulations ran on the machine. The calib and channel decks each took 40 s of CPU at tt at commit 290f277. A whole `.ci/run` took 30 minutes on 8 cores, on a clean clone of commit ff1ea15 with an empty HOME, while `make crossings` ran on three more threads. The 60 start-up runs of the mismatch row take the largest share.
+The leak deck simulates three 2 ms runs of the front end and is the longest single deck: 287 s from start to end at tt within a CI run at bae2140, on one ngspice thread while the other benches ran. The startup deck simulates 200 us from the supply ramp: four runs at tt, one after another on one ngspice thread, took 198 s of CPU in all, timed with `/usr/bin/time` around `signoff sim` at commit b061b18 while other simulations ran on the machine. The calib and channel decks each took 40 s of CPU at tt at commit 290f277. A whole `.ci/run` took 20 minutes on 8 cores, on a clean clone of commit 9a0643f with an empty HOME and nothing else running (30 minutes at ff1ea15 while `make crossings` ran on three more threads). The 60 start-up runs of the mismatch row take the largest share.
 
 The symbols in `xschem/*.sym` were made from the schematics by `make symbols` (xschem's make_symbol). The results tables in this file and in `doc/datasheet.md` are written by `doc/results.py`, the plots by `doc/plots.py`, and the layout picture by `doc/layout_plot.py` (run with `$PYTHON_EXE`, which has the klayout module).
 
