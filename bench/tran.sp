@@ -22,9 +22,9 @@ isig in 0 pwl(0 0 5u 0 5.001u 0.1u 5.01u 0.1u 5.011u 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(xafe.vcsa) v(xafe.vhp) v(xafe.vsh)
+save v(xafe.vcsa) v(xafe.vhp) v(xafe.vsh) @isig[current]
 tran 5n 65u
-wrdata tran.dat v(xafe.vcsa) v(xafe.vhp) v(xafe.vsh)
+wrdata tran.dat v(xafe.vcsa) v(xafe.vhp) v(xafe.vsh) @isig[current]
 op
 show m : vds vdsat id
 .endc

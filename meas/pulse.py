@@ -40,6 +40,15 @@ def pulse(t, v, start, stop, settle=1e-6):
     return base, float(height), float(when - start)
 
 
+def charge_centre(t, current, start, stop):
+    """Centre in time of the charge that a test current delivers between start and stop."""
+    times, values = window(t, current, start, stop, "charge window")
+    charge = np.trapezoid(values, times)
+    if charge == 0:
+        raise MeasureError(f"no charge arrives between {start:.3g} s and {stop:.3g} s")
+    return float(np.trapezoid(times * values, times) / charge)
+
+
 def gain_mv_fc(height_v, charge_fc):
     if charge_fc == 0:
         raise MeasureError("the injected charge is zero")

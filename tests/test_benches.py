@@ -30,11 +30,27 @@ def steps(t, events, base):
     return v
 
 
+def charge_pulses(t, events, width=10e-9):
+    """Test currents of the given width {start: charge in C}."""
+    i = np.zeros_like(t)
+    for start, charge in events.items():
+        i += np.where((t >= start) & (t < start + width), charge / width, 0.0)
+    return i
+
+
+def write_tran(table_writer, t, width, scale=1.0):
+    """A tran run whose CR-RC pulses start at the centre of 1, 10 and 30 fC pulses of the given width."""
+    starts = {5e-6: 1e-15, 25e-6: 10e-15, 45e-6: 30e-15}
+    centres = [start + width / 2 for start in starts]
+    vsh = shaped(t, dict(zip(centres, (0.01465, 0.1465, 0.4395))))
+    vhp = 1.1 - (shaped(t, dict(zip(centres, (0.015, 0.15, 0.45)))) - 0.8)
+    table_writer("tran.dat", {"time": t, "v(xafe.vcsa)": np.full_like(t, 0.65), "v(xafe.vhp)": vhp, "v(xafe.vsh)": vsh,
+                              "@isig[current]": scale * charge_pulses(t, starts, width)})
+
+
 def test_tran_gain_and_peaking(table_writer, tmp_path):
-    t = np.arange(0, 65e-6, 5e-9)
-    vsh = shaped(t, {5e-6: 0.01465, 25e-6: 0.1465, 45e-6: 0.4395})
-    vhp = 1.1 - (shaped(t, {5e-6: 0.015, 25e-6: 0.15, 45e-6: 0.45}) - 0.8)
-    table_writer("tran.dat", {"time": t, "v(xafe.vcsa)": np.full_like(t, 0.65), "v(xafe.vhp)": vhp, "v(xafe.vsh)": vsh})
+    t = np.arange(0, 65e-6, 1e-9)
+    write_tran(table_writer, t, 10e-9)
     (tmp_path / "run.log").write_text("""
       model xafe.xcsa.xm4:nshort xafe.xcsa.xm5:nshort
         vds              0.45                  0.25
@@ -44,9 +60,37 @@ def test_tran_gain_and_peaking(table_writer, tmp_path):
     figures = tran.measure(tmp_path)
     assert figures["csa_sat_margin_mv"] == pytest.approx(130)
     assert figures["gain_mv_fc"] == pytest.approx(14.65, rel=1e-3)
-    assert figures["tpeak_us"] == pytest.approx(0.5, rel=1e-2)
+    assert figures["tpeak_us"] == pytest.approx(0.5, rel=2e-3)
     assert figures["vhp_swing_30fc_mv"] == pytest.approx(-450, rel=1e-3)
     assert figures["gain_1fc_mv_fc"] == pytest.approx(14.65, rel=1e-3)
+
+
+def test_tran_peaking_is_timed_from_the_charge_centre(table_writer, tmp_path):
+    t = np.arange(0, 65e-6, 1e-9)
+    for width in (10e-9, 100e-9):
+        write_tran(table_writer, t, width)
+        (tmp_path / "run.log").write_text("""
+      model xafe.xcsa.xm4:nshort
+        vds              0.45
+      vdsat              0.15
+         id            2.3e-05
+""")
+        figures = tran.measure(tmp_path)
+        for charge in (1, 10, 30):
+            assert figures[f"tpeak_{charge}fc_us"] == pytest.approx(0.5, rel=2e-3)
+
+
+def test_tran_refuses_a_run_without_the_test_charge(table_writer, tmp_path):
+    t = np.arange(0, 65e-6, 1e-9)
+    write_tran(table_writer, t, 10e-9, scale=0.0)
+    (tmp_path / "run.log").write_text("""
+      model xafe.xcsa.xm4:nshort
+        vds              0.45
+      vdsat              0.15
+         id            2.3e-05
+""")
+    with pytest.raises(MeasureError, match="no charge"):
+        tran.measure(tmp_path)
 
 
 def step_run(t, level, height_before, height_after, final, tau=5e-6):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas.noise import enc_electrons, rms
-from meas.pulse import change_pct, checked_gain_mv_fc, gain_mv_fc, linearity_pct, pulse
+from meas.pulse import change_pct, charge_centre, checked_gain_mv_fc, gain_mv_fc, linearity_pct, pulse
 from meas.waves import MeasureError
 
 TAU = 0.5e-6
@@ -24,6 +24,24 @@ def test_height_and_peaking_time():
     assert height == pytest.approx(0.1465, rel=1e-4)
     assert when == pytest.approx(TAU, rel=5e-3)
     assert gain_mv_fc(height, 10) == pytest.approx(14.65, rel=1e-4)
+
+
+def test_charge_centre_of_a_trapezoid():
+    t = np.array([0, 5e-6, 5.001e-6, 5.010e-6, 5.011e-6, 6e-6])
+    i = np.array([0, 0, 0.1e-6, 0.1e-6, 0, 0])
+    assert charge_centre(t, i, 4e-6, 6e-6) == pytest.approx(5.0055e-6, abs=1e-13)
+
+
+def test_charge_centre_of_a_skewed_pulse():
+    t = np.linspace(0, 2e-6, 20001)
+    i = np.where(t >= 1e-6, np.exp(-(t - 1e-6) / 50e-9), 0.0)
+    assert charge_centre(t, i, 0.5e-6, 2e-6) == pytest.approx(1.05e-6, rel=1e-4)
+
+
+def test_charge_centre_without_charge_fails():
+    t = np.linspace(0, 2e-6, 201)
+    with pytest.raises(MeasureError):
+        charge_centre(t, np.zeros_like(t), 0.5e-6, 2e-6)
 
 
 def test_gain_catches_factor_of_two():
