@@ -70,22 +70,28 @@ C {lab_pin.sym} 840 290 0 0 {name=l31 lab=VBPF}
 C {lab_pin.sym} 840 350 0 0 {name=l32 lab=VDD}
 T {VBP filter unit} 780 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 320 0 0 {name=M22 L=4 W=42 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 290 0 1 {name=l33 lab=VBH}
+C {lab_pin.sym} 1280 290 0 1 {name=l33 lab=NH}
 C {lab_pin.sym} 1240 320 0 0 {name=l34 lab=IREF}
 C {lab_pin.sym} 1280 350 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1280 320 0 1 {name=l36 lab=VSS}
 T {1 uA into the degenerated diode M21} 1200 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 320 0 0 {name=M21 L=4 W=10 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 320 0 0 {name=M21 L=4 W=10 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 290 0 1 {name=l37 lab=PH}
 C {lab_pin.sym} 1660 320 0 0 {name=l38 lab=VBH}
 C {lab_pin.sym} 1700 350 0 1 {name=l39 lab=VBH}
 C {lab_pin.sym} 1700 320 0 1 {name=l40 lab=VDD}
-T {diode of the shaper currents} 1620 370 0 0 0.2 0.2 {}
+T {diode of the shaper currents. Low threshold, so that VBH leaves room for the cascode M22C at 1.7 V} 1620 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 320 0 0 {name=R2 W=0.5 L=522.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 290 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 2100 350 0 0 {name=l42 lab=PH}
 C {lab_pin.sym} 2080 320 0 0 {name=l43 lab=VDD}
 T {350 kohm, 0.35 V, as R4 and R5 at their currents} 2040 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 320 0 0 {name=M22C L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2540 290 0 1 {name=l300 lab=VBH}
+C {lab_pin.sym} 2500 320 0 0 {name=l301 lab=VREF}
+C {lab_pin.sym} 2540 350 0 1 {name=l302 lab=NH}
+C {lab_pin.sym} 2540 320 0 1 {name=l303 lab=VSS}
+T {cascode of M22 from VREF. Wide and low threshold, so that the drain of M22 sits 0.2 to 0.3 V up and the shaper currents don't follow the supply} 2460 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M27 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l44 lab=VBH}
 C {lab_pin.sym} -20 640 0 0 {name=l45 lab=VGH}
@@ -118,24 +124,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 640 0 0 {name=C4 model=cap_mim_m3_1 W=27 
 C {lab_pin.sym} 2100 610 0 0 {name=l62 lab=VBHF}
 C {lab_pin.sym} 2100 670 0 0 {name=l63 lab=VDD}
 T {VBH filter unit} 2040 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M4 L=4 W=11.35 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=M4 L=4 W=11.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l64 lab=P4}
 C {lab_pin.sym} -20 960 0 0 {name=l65 lab=VBHF}
 C {lab_pin.sym} 20 990 0 1 {name=l66 lab=IB_HP}
 C {lab_pin.sym} 20 960 0 1 {name=l67 lab=VDD}
-T {1.13 uA out: the shaper currents are 1.13 times IREF, which centres its peaking time at 0.48 us, so that 1 fC fast and cold and 30 fC slow and hot both stay inside 0.375 to 0.625 us} -60 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 960 0 0 {name=R4 W=0.5 L=461.5 model=res_high_po spiceprefix=X mult=1}
+T {1.10 uA out: the shaper currents are 1.10 times IREF, which centres its peaking time at 0.48 us, so that 1 fC fast and cold and 30 fC slow and hot both stay inside 0.375 to 0.625 us} -60 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 960 0 0 {name=R4 W=0.5 L=470.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 930 0 0 {name=l68 lab=VDD}
 C {lab_pin.sym} 420 990 0 0 {name=l69 lab=P4}
 C {lab_pin.sym} 400 960 0 0 {name=l70 lab=VDD}
-T {309 kohm, 0.35 V: the output noise near 4kT/R4} 360 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 960 0 0 {name=M5 L=4 W=11.35 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {315 kohm, 0.35 V: the output noise near 4kT/R4} 360 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 960 0 0 {name=M5 L=4 W=11.15 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 930 0 1 {name=l71 lab=P5}
 C {lab_pin.sym} 820 960 0 0 {name=l72 lab=VBHF}
 C {lab_pin.sym} 860 990 0 1 {name=l73 lab=IB_INT}
 C {lab_pin.sym} 860 960 0 1 {name=l74 lab=VDD}
-T {1.13 uA out} 780 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 960 0 0 {name=R5 W=0.5 L=461.5 model=res_high_po spiceprefix=X mult=1}
+T {1.10 uA out} 780 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 960 0 0 {name=R5 W=0.5 L=470.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 930 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 1260 990 0 0 {name=l76 lab=P5}
 C {lab_pin.sym} 1240 960 0 0 {name=l77 lab=VDD}
@@ -272,7 +278,7 @@ C {lab_pin.sym} 440 2240 0 1 {name=l163 lab=VDD}
 T {about 8 nA into M19} 360 2290 0 0 0.2 0.2 {}
 T {Bias and references} -400 -600 0 0 0.25 0.25 {}
 T {M1 M2 M3: IREF diode and PMOS mirror, filtered to VBPF by M23 M24 M25 M33} -400 -560 0 0 0.25 0.25 {}
-T {M21 M22 R2: degenerated mirror for IB_HP and IB_INT (M4 M5), filtered by M27 M28 M29 M34} -400 -520 0 0 0.25 0.25 {}
+T {M21 M22 M22C R2: degenerated mirror for IB_HP and IB_INT (M4 M5), filtered by M27 M28 M29 M34} -400 -520 0 0 0.25 0.25 {}
 T {M9 M10 M40: CSA tail bias, M11 M12 R1 M39: fold bias, M13 M14 M35: cascode bias, M15 M16: VREF} -400 -480 0 0 0.25 0.25 {}
 T {M36 M40 R3: PTAT cell on the IREF diode, mirrored to the fold diode by M37 M39} -400 -440 0 0 0.25 0.25 {}
 T {M17-M20: gate bias for the CSA filter devices} -400 -400 0 0 0.25 0.25 {}

@@ -35,8 +35,10 @@ at 0.3721 us at ff, 1.9 V and 0 C, and 1.130 left 30 fC at 0.6245 us at
 ss, 1.7 V and 70 C, so 1.133 balances the two ends. Taking more current
 into the high-pass stage than into the integrator narrows the spread a
 little but takes the 1 fC gain at ss, 1.7 V and 70 C under 12 mV/fC, so
-both currents stay equal. The margins at both ends are about 0.3% until
-the shaper's rebuild narrows the spread.
+both currents stay equal. The margins at both ends were about 0.3%, and
+the test pulse's start, from which those figures are timed, lies 5.5 ns
+before the charge's centre. ``shaper-current-follows-supply.rst`` gives
+the present scale of 1.10 and its margins.
 
 Against the sign-off with 1 uA and the former scale
 (``runs/signoff-1ua-before-centring``, at 6339f41), the sign-off at

@@ -30,7 +30,8 @@ Fix
 The nominal sat high in the window, at 0.549 us for 10 fC at tt. The
 shaper's transconductors were given 1.2 times IREF (IB_HP and IB_INT at
 1.2 times the 0.95 uA that the benches then delivered, see
-``bench-iref-shunt.rst`` for the present 1.133 times 1 uA), which put
+``bench-iref-shunt.rst`` and ``shaper-current-follows-supply.rst`` for
+the present 1.10 times 1 uA), which put
 10 fC at 0.482 us at tt. From 1 fC at fast
 transistors, 1.9 V and 0 C to 30 fC at slow transistors, 1.7 V and
 70 C the peaking time spans a ratio of 1.65 against 1.667 for the
