@@ -307,3 +307,8 @@ The channel with the rebuilt front end was run again through cases that its benc
      - minor
      - 1 uA into IREF; shaper currents at 1.133 IREF.
      - ``peaking_1fc`` at ff_cold, ``make peaking-crossings``.
+   * - 45
+     - The peaking time was timed from the start of the 10 ns test pulse, 5.5 ns before the charge's centre. From the centre, 1 fC peaks at 0.3705 us at ff, 1.9 V, 0 C, because the shaper currents rose 2.7% from 1.7 to 1.9 V.
+     - minor
+     - Peaks are timed from the charge's centre. A cascode on the mirror of the shaper currents holds them within 0.2% over the supply range, and they are centred at 1.10 IREF.
+     - ``peaking_1fc`` at ff_cold, ``make peaking-crossings``, ``test_tran_peaking_is_timed_from_the_charge_centre``.

@@ -49,9 +49,9 @@ With a 1 MHz clock CAL_DONE rises 81.5 us after the release (specification limit
 
 RSTN has no minimum low time. A pulse of any length, down to a few nanoseconds between two CLK edges, sets the internal reset at once, clears CAL_DONE and the trim code, and restarts the sequence above from its rising edge, so the channel is calibrated again 81.5 us after the pulse ends. The compensator keeps the leakage that it holds through such a reset. With a 0.2 us pulse after calibration, CAL_DONE falls within 4 ns, the reset lasts 31.5 us, the second calibration ends 81.5 us after the pulse on the same trim code, and the CSA output returns within 0.52 mV of its level before the pulse at every corner (`rstn_pulse` in the sign-off run at ff1ea15, schematic).
 
-The compensator acquires the leakage only in the reset that follows power-up. A preset that ends 13 to 17 us after the supply ramp starts (tt 15.2, ss_cold 17.3 and ff_hot 13.2 us, `startup` with the preset pulse saved, run outside CI at fcaaca6 on the schematic) sets its hold node to the zero-leakage level, and a servo then settles the compensating current with the CSA's feedback open until the front end's reset first ends. Later resets reset the CSA alone. With 3 or 10 nA the front end is settled within 43.0 us of the start of the supply ramp at every corner, but with no leakage the acquisition rings and takes up to 72.0 us (`startup` at 0, 3 and 10 nA in the sign-off run at ff1ea15, schematic), so the output can still move by more than 5 mV some 30 us after the earliest release. Where the ringing stands at the release decides how far the hold node is left from its level, and the pair then corrects it at about 0.04 V/ms: in the `supply_dip` deck at ss_cold with no leakage the hold node was left 18 mV high, and the CSA output crept from 0.70 V at the release to 0.79 V 160 us later, where the `startup` bench ends at 0.66 V (waveforms of that deck, run outside CI at ab752d7 on the schematic). With RSTN released 50 us after the ramp, as in the `calib` bench, the shaper baseline moves by at most 0.021 fC during the search at 0, 3 and 10 nA at every corner (sign-off run at ff1ea15).
+The compensator acquires the leakage only in the reset that follows power-up. A preset that ends 13 to 17 us after the supply ramp starts (tt 15.2, ss_cold 17.3 and ff_hot 13.2 us, `startup` with the preset pulse saved, run outside CI at fcaaca6 on the schematic) sets its hold node to the zero-leakage level, and a servo then settles the compensating current with the CSA's feedback open until the front end's reset first ends. Later resets reset the CSA alone. With 3 or 10 nA the front end is settled within 43.0 us of the start of the supply ramp at every corner, but with no leakage the acquisition rings and takes up to 72.0 us (`startup` at 0, 3 and 10 nA in the sign-off run at ff1ea15, schematic), so the output can still move by more than 5 mV some 30 us after the earliest release. Where the ringing stands at the release decides how far the hold node is left from its level, and the pair then corrects it slowly: in the `supply_dip` deck at ff_hot with no leakage the CSA output sits at 0.57 V from 60 us until the dip at 300 us, 30 mV below the 0.60 V that it reaches 1.5 ms after the dip (waveforms of that deck, run outside CI at 7a42f2e on the schematic). With RSTN released 50 us after the ramp, as in the `calib` bench, the shaper baseline moves by at most 0.021 fC during the search at 0, 3 and 10 nA at every corner (sign-off run at ff1ea15).
 
-A dip of the supply below 1.7 V does not run the acquisition again. The compensator takes the leakage back through its clamps instead, as after a step of the leakage (see Leakage changes), and the logic calibrates again when RSTN rises. With RSTN held low through a dip to 1.0 V for 20 us and released 50 us after the supply returns, and 10 nA of leakage, the CSA output is back within 9.9 mV of its level before the dip 0.6 ms after the front end's reset ends, and the 10 fC gain within 0.2% of its value before the dip, at tt, ss_cold and ff_hot. With no leakage the slow loop is slowest: at tt and ff_hot, 1.4 ms after the release, the output is within 11 mV and the gain within 0.8%; at ss_cold the output had not reached its level before the dip (see above), and 1.4 ms after the release it lies 87 mV from the level that it had before the dip, with the gain within 0.2% (`make supply-dip`, `runs/supply-dip` at 5c95977, schematic). No power-down is needed.
+A dip of the supply below 1.7 V does not run the acquisition again. The compensator takes the leakage back through its clamps instead, as after a step of the leakage (see Leakage changes), and the logic calibrates again when RSTN rises. With RSTN held low through a dip to 1.0 V for 20 us and released 50 us after the supply returns, and 10 nA of leakage, the CSA output is back within 9.9 mV of its level before the dip 0.6 ms after the front end's reset ends, and the 10 fC gain within 0.2% of its value before the dip, at tt, ss_cold and ff_hot. With no leakage the slow loop is slowest: at tt and ss_cold, 1.4 ms after the release, the output is within 10.5 mV and the gain within 0.6%; at ff_hot the output had not reached its level before the dip (see above), so 1.4 ms after the release it lies 27 mV from the level that it had before the dip, and the 10 fC gain before the dip, taken while the output was 30 mV low, is 4.0% below the gain after it (`make supply-dip`, `runs/supply-dip` at 7a42f2e, schematic). No power-down is needed.
 
 Hold PKD_RST high through power-up and calibration, and pulse it before every event whose peak you read, because the peak detector otherwise keeps the largest excursion since its last reset. A pulse of 1 us clears a 30 fC peak: 1 us into the reset PKD_OUT lies within 0.38 mV of its level at the end of a 2 us reset (`pkd_lin` at tt, ss_cold and ff_hot, `signoff sim` outside CI at ab752d7, schematic, figure `reset_30fc_mv`). During reset PKD_OUT follows the shaper baseline, and within 1 us after PKD_RST falls it settles at the zero-signal tracking level, within 0.7 mV of its level in reset at every corner (`channel` in the sign-off run at ff1ea15, schematic). Under mismatch the level in reset can differ from the tracking level by several millivolts, so take the zero-signal level after the release, not during reset, and start events at least 1 us after it.
 
@@ -159,4 +159,4 @@ The table gives the CSA output's largest distance from its level before the step
 
 ## Limitations
 
-Every figure that misses its limit is listed with its reason in `signoff/pending`, which CI prints on every run. Each CAL edge moves about 0.5 pF times (VTH - VBL) of charge (22 fC at a 45 mV threshold) between VTH and VBL in every pixel, which the periphery's drivers must absorb across the array. That exchange is not simulated for an array. The equivalent noise charge is the largest of these: the DC feedback transconductor of the high-pass stage and the attenuated transconductors of the integrator add far more noise than the plan allowed, and their redesign is open. The front end without the shaper meets its budget at tt and ss_cold and is 4% over it at ff_hot, in the CSA and the compensator (`noise` in the sign-off run at ff1ea15, schematic). Because the compensator's pair is linear over only about 70 mV of the CSA output, small pulses decay faster than large ones, and the gain at 1 fC is about 8% below the gain at 10 fC (`tran` in the same run). The offset after calibration in the tables comes from transient runs, in which the devices are silent, so it leaves out noise: with the present noise at the shaper output, 5.7, 5.2 and 6.4 mV rms at tt, ss_cold and ff_hot (the ENC row times the 1 fC gain of the noise bench, same run), more than one trim step of about 4.3 mV (`trim`, same run), the decisions near the trip point are set by noise, and a chip's calibrated offset is not expected to hold 0.3 fC until the ENC row is met. The shaper's time constants move with C times T, 28% above tt at slow transistors, 1.7 V and 70 C and 19% below at fast transistors, 1.9 V and 0 C (the kit's MIM capacitance at its high and low corners times the absolute temperature), so the peaking time of 1 to 30 fC spans 0.376 to 0.623 us over the crossings of the operating range, within 0.3% of both ends of its limits (`runs/peaking-crossings` at 238cfd4, schematic). At slow transistors with the passives at their low corner (0 C, 1.7 V), a crossing that the kit's corners do not pair, the gain is 19.4 mV/fC against 18 (`runs/crossings` at ff1ea15, schematic).
+Every figure that misses its limit is listed with its reason in `signoff/pending`, which CI prints on every run. Each CAL edge moves about 0.5 pF times (VTH - VBL) of charge (22 fC at a 45 mV threshold) between VTH and VBL in every pixel, which the periphery's drivers must absorb across the array. That exchange is not simulated for an array. The equivalent noise charge is the largest of these: the DC feedback transconductor of the high-pass stage and the attenuated transconductors of the integrator add far more noise than the plan allowed, and their redesign is open. The front end without the shaper meets its budget at tt and ss_cold and is 4% over it at ff_hot, in the CSA and the compensator (`noise` in the sign-off run at ff1ea15, schematic). Because the compensator's pair is linear over only about 70 mV of the CSA output, small pulses decay faster than large ones, and the gain at 1 fC is about 8% below the gain at 10 fC (`tran` in the same run). The offset after calibration in the tables comes from transient runs, in which the devices are silent, so it leaves out noise: with the present noise at the shaper output, 5.7, 5.2 and 6.4 mV rms at tt, ss_cold and ff_hot (the ENC row times the 1 fC gain of the noise bench, same run), more than one trim step of about 4.3 mV (`trim`, same run), the decisions near the trip point are set by noise, and a chip's calibrated offset is not expected to hold 0.3 fC until the ENC row is met. The shaper's time constants move with C times T, 28% above tt at slow transistors, 1.7 V and 70 C and 19% below at fast transistors, 1.9 V and 0 C (the kit's MIM capacitance at its high and low corners times the absolute temperature), so the peaking time of 1 to 30 fC, timed from the centre of the injected charge, spans 0.379 to 0.617 us over the crossings of the operating range, 1.1% and 1.2% inside the ends of its limits (`runs/peaking-crossings` at 104ee96, schematic). At slow transistors with the passives at their low corner (0 C, 1.7 V), a crossing that the kit's corners do not pair, the gain is 19.4 mV/fC against 18 (`runs/crossings` at 7a42f2e, schematic).
