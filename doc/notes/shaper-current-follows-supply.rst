@@ -31,17 +31,17 @@ Fix
 ---
 
 M22 has a cascode (M22C, nfet_01v8_lvt, W/L 40/1) whose gate is VREF,
-which holds the drain of M22 at 0.22 to 0.24 V. The shaper's diode M21
+which holds the drain of M22 at 0.22 to 0.25 V. The shaper's diode M21
 and the output devices M4 and M5 are pfet_01v8_lvt, which raises VBH
 at 1.7 V and 0 C from 0.20 to 0.70 V at tt (0.57 V at ss) and leaves
-the cascode at least 0.35 V (operating points at the crossings, signoff
-sim on the schematic outside CI). Between 1.7 and 1.9 V the shaper currents now move by
-0.2%, and the peaking time by 1.2% at 1 fC, fast and cold. Over the
-twelve crossings 1 to 30 fC span a ratio of 1.627. The currents were
-centred again at 1.10 times IREF (M4 and M5 11.15 um, R4 and R5
-470.0 um), and 1 to 30 fC now peak between 0.3793 and 0.6172 us, with
-margins of 1.1% and 1.2% (``tran`` at the twelve crossings, signoff sim
-on the schematic outside CI; ``runs/peaking-crossings`` holds the
-recorded run). The bias noise at tt fell from 29.3 to 27.6 e- and the
-supply power from 158.5 to 158.3 uW (``noise`` and ``power`` at tt,
-signoff sim outside CI).
+the cascode at least 0.35 V (operating points at the twelve crossings,
+signoff sim on the schematic outside CI at 0202a12). Between 1.7 and
+1.9 V the shaper currents now move by 0.2%, and the peaking time by
+1.2% at 1 fC, fast and cold. Over the twelve crossings 1 to 30 fC span
+a ratio of 1.628. The currents were centred again at 1.10 times IREF
+(M4 and M5 11.15 um, R4 and R5 470.0 um), and 1 to 30 fC now peak
+between 0.3793 and 0.6172 us, 1.1% and 1.2% inside the limits
+(``runs/peaking-crossings`` at 104ee96, schematic). The bias noise at
+tt fell from 29.3 to 27.6 e- and the supply power from 158.5 to
+158.3 uW (``noise`` and ``power`` in the sign-off runs at ff1ea15 and
+1a96e86, schematic).
