@@ -30,6 +30,13 @@ transistors at 1.9 V, so the supply widened the spread at both ends.
 Fix
 ---
 
+``meas/tran.py`` times every peak from the centre of the charge that the
+deck's test current delivers, which the deck now writes beside the
+voltages. With 1 ns test pulses (0.1 ns edges, 1 ns time step) instead
+of 10 ns, 1, 10 and 30 fC peak within 0.2 ns of the same figures at
+both ends (``tran`` on a copy of the deck with the shorter pulses,
+signoff sim on the schematic outside CI at 6082529).
+
 M22 has a cascode (M22C, nfet_01v8_lvt, W/L 40/1) whose gate is VREF,
 which holds the drain of M22 at 0.22 to 0.25 V. The shaper's diode M21
 and the output devices M4 and M5 are pfet_01v8_lvt, which raises VBH
