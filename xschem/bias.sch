@@ -91,7 +91,7 @@ C {lab_pin.sym} 2540 290 0 1 {name=l300 lab=VBH}
 C {lab_pin.sym} 2500 320 0 0 {name=l301 lab=VREF}
 C {lab_pin.sym} 2540 350 0 1 {name=l302 lab=NH}
 C {lab_pin.sym} 2540 320 0 1 {name=l303 lab=VSS}
-T {cascode of M22 from VREF. Wide and low threshold, so that the drain of M22 sits 0.2 to 0.3 V up and the shaper currents don't follow the supply} 2460 370 0 0 0.2 0.2 {}
+T {cascode of M22 from VREF. Wide and low threshold, so that the drain of M22 sits 0.22 to 0.25 V up and the shaper currents don't follow the supply} 2460 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M27 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l44 lab=VBH}
 C {lab_pin.sym} -20 640 0 0 {name=l45 lab=VGH}
